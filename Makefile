@@ -1,0 +1,44 @@
+# KAUDRA: make adc (the whole converter at typical), make check (what CI runs).
+# Tools the project needs on the machine: ngspice 45 (with d_cosim and Icarus'
+# ivlng), Icarus Verilog, python3, and the sign-off command `signoff`, whose
+# last line is the verdict: only SIGNOFF PASS is signed off.
+SHELL := /bin/bash
+BUILD := build
+PYTEST ?= /usr/bin/python3 -m pytest
+
+.PHONY: all build adc check test signoff pending clean
+
+all: build
+
+# The Icarus build of the logic that the co-simulating benches load.
+build: $(BUILD)/kaudra_ctrl.vvp
+
+$(BUILD)/kaudra_ctrl.vvp: rtl/kaudra_ctrl.sv rtl/kaudra_ctrl_cosim.sv
+	mkdir -p $(BUILD)
+	iverilog -g2012 -o $@ rtl/kaudra_ctrl_cosim.sv rtl/kaudra_ctrl.sv
+
+# The whole converter at typical on the eight DC points, over-range and recovery.
+adc: build
+	signoff sim signoff/kaudra.toml adc_dc --corner tt | tee $(BUILD)/adc_tt.txt
+	@grep -E "^code_|^max_error_lsb|^overrange_errors|^undecided" \
+	  $(BUILD)/signoff/kaudra.sim.adc_dc/spec/adc_dc/tt/run.log
+
+# The project's own tests.
+test: build
+	$(PYTEST) -q tests
+
+# Sign-off: every configuration in signoff/, whole, then the pending list.
+signoff: build
+	@rc=0; for cfg in signoff/*.toml; do \
+	  case $$cfg in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$cfg"; \
+	  signoff run $$cfg || rc=1; \
+	done; exit $$rc
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+check: build test signoff pending
+
+clean:
+	rm -rf $(BUILD)
