@@ -19,9 +19,9 @@ $(BUILD)/kaudra_ctrl.vvp: rtl/kaudra_ctrl.sv rtl/kaudra_ctrl_cosim.sv
 
 # The whole converter at typical on the eight DC points, over-range and recovery.
 adc: build
-	signoff sim signoff/kaudra.toml adc_dc --corner tt | tee $(BUILD)/adc_tt.txt
+	signoff sim signoff/kaudra.toml adc_dc --corner tt --out $(BUILD)/adc
 	@grep -E "^code_|^max_error_lsb|^overrange_errors|^undecided" \
-	  $(BUILD)/signoff/kaudra.sim.adc_dc/spec/adc_dc/tt/run.log
+	  $(BUILD)/adc/spec/adc_dc/tt/run.log
 
 # The project's own tests.
 test: build

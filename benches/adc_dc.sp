@@ -12,6 +12,7 @@ KAUDRA adc_dc: the whole converter on eight DC points, over-range and recovery
 * 1..16), overrange_errors (frames 17..19 wrong), undecided (conversions with
 * an undecided comparator).
 .include $ROOT/design/kaudra_core.spice
+.include $ROOT/benches/core_ic.spice
 
 * supplies, references behind rref, the signal behind rsig
 Vdda vdda 0 {vdd}

@@ -4,7 +4,11 @@
 * 0 starting at time 0), with tedge edges and levels that follow the node
 * vddd. Stage 1 runs its four real trials towards the fixed code b3 b2 b1 b0
 * in every frame (design review R7); the comparators are not clocked; stage 2
-* samples the residue at c7 rising and its bits stay 0.
+* samples the residue at c7 rising and its bits stay at the first trial
+* (d4 = 1, the others 0), so that its top plates sit within a residue of VR,
+* as in a conversion. With all bits 0 they were driven 0.3 V below ground and
+* 0.3 V above VDDA each frame, the top-plate switches' junctions leaked, and
+* VR drooped from 0.90 to 0.74 V over the sweep (ra_gain, tt).
 *
 * Windows (ns into the frame): trial of bit k at its clock, then the bit's
 * value until c2 of the next frame; shift c6..c2; tracking c7 falling..c2;
@@ -39,7 +43,7 @@ Brst ra_rst 0 V = v(vddd) * v(rs)
 Bamp ra_amp 0 V = v(vddd) * v(am)
 Bsamp2 samp2 0 V = v(vddd) * v(s2)
 Btp2 tp2 0 V = v(vddd) * v(s2)
-Vd24 d24 0 0
+Bd24 d24 0 V = v(vddd)
 Vd23 d23 0 0
 Vd22 d22 0 0
 Vd21 d21 0 0

@@ -9,6 +9,7 @@ KAUDRA power: the whole converter converting a -1 dBFS near-Nyquist sine at typi
 * nothing: the logic's share comes from the routed netlist's power report,
 * which the post script (benches/power_post.py) adds to give total_mw.
 .include $ROOT/design/kaudra_core.spice
+.include $ROOT/benches/core_ic.spice
 
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}

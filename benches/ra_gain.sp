@@ -11,6 +11,7 @@ KAUDRA ra_gain: interstage gain and linear range of the residue amplifier
 * (the outer end of the last good step); out_cm_mv = output common mode shift
 * from VR at the sample, worst over the sweep.
 .include $ROOT/design/kaudra_core.spice
+.include $ROOT/benches/core_ic.spice
 .include $ROOT/benches/bench_ctrl.spice
 
 Vdda vdda 0 {vdd}

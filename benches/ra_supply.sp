@@ -9,6 +9,7 @@ KAUDRA ra_supply: residue shift under a 100 mV supply step during amplification
 * referred to the input through the gain measured between the two residues,
 * in LSB of 9.375 mV.
 .include $ROOT/design/kaudra_core.spice
+.include $ROOT/benches/core_ic.spice
 .include $ROOT/benches/bench_ctrl.spice
 
 .param ds = 0.1

@@ -12,6 +12,7 @@ KAUDRA samp_delay: supply sensitivity of the stage-1 sampling instant (analog pa
 * against VDDD) comes from the routed netlist, a later build step; the model's
 * ripple run adds both.
 .include $ROOT/design/kaudra_core.spice
+.include $ROOT/benches/core_ic.spice
 .include $ROOT/benches/bench_ctrl.spice
 
 .param dv = 0.05

@@ -59,6 +59,27 @@ def timing(pfx):
     s += inv("e4", "refenx", "refenb", 1.0, 0.15)
     return s
 
+
+def array(P, groups, unit, pside, nside, dummy):
+    """The unit capacitors, input (bus) switch and reference switches of each
+    group, P side then N side. groups: (name, units, input width, PMOS width,
+    NMOS width); unit: the MIM unit's side in um; pside/nside: (top plate,
+    input); dummy: what the dummy group's P and N sides are set by."""
+    s = ""
+    for g, n, wi, wp, wn in groups:
+        s += "* group %s: %d unit%s a side\n" % (g if g != 'x' else 'dummy', n, 's' if n > 1 else '')
+        for sd, (top, inn), bst in (('p', pside, 'bstp'), ('n', nside, 'bstn')):
+            bp = 'b%s%s' % (g, sd)
+            for k in range(n):
+                s += "XC%s%s%d %s %s sky130_fd_pr__cap_mim_m3_1 w=%d l=%d\n" % (g, sd, k, top, bp, unit, unit)
+            s += fet("XMi%s%s" % (g, sd), bp, bst, inn, "vss", "nfet", wi)
+            if g == 'x':
+                e = dummy[0] if sd == 'p' else dummy[1]
+            else:
+                e = 'd%s' % g if sd == 'p' else 'd%sb' % g
+            s += "Xs%s%s %s %s refenx refenb vrefp vrefn vdda vss %s_side wp=%g wn=%g\n" % (g, sd, bp, e, P, wp, wn)
+    return s
+
 def cdac4():
     P = 'kaudra_cdac4'
     s = """* kaudra_cdac4: stage-1 4-bit differential binary-weighted CDAC with
@@ -111,18 +132,7 @@ def cdac4():
         s += inv("b%s" % b, "d%sb" % b, "d%s" % b, 0.42)
     groups = [('3', 8, 4.0, 4.0, 1.5), ('2', 4, 2.0, 2.0, 0.75), ('1', 2, 1.0, 1.0, 0.42),
               ('0', 1, 0.5, 0.5, 0.42), ('x', 1, 0.5, 0.5, 0.42)]
-    for g, n, wi, wp, wn in groups:
-        s += "* group %s: %d unit%s a side\n" % (g if g != 'x' else 'dummy', n, 's' if n > 1 else '')
-        for sd, top, inn, bst in (('p', 'xp', 'inp', 'bstp'), ('n', 'xn', 'inn', 'bstn')):
-            bp = 'b%s%s' % (g, sd)
-            for k in range(n):
-                s += "XC%s%s%d %s %s sky130_fd_pr__cap_mim_m3_1 w=4 l=4\n" % (g, sd, k, top, bp)
-            s += fet("XMi%s%s" % (g, sd), bp, bst, inn, "vss", "nfet", wi)
-            if g == 'x':
-                e = 'shift' if sd == 'p' else 'vdda'
-            else:
-                e = 'd%s' % g if sd == 'p' else 'd%sb' % g
-            s += "Xs%s%s %s %s refenx refenb vrefp vrefn vdda vss %s_side wp=%g wn=%g\n" % (g, sd, bp, e, P, wp, wn)
+    s += array(P, groups, 4, ('xp', 'inp'), ('xn', 'inn'), ('shift', 'vdda'))
     s += "* top plates to vcm\n"
     s += fet("XMtp", "xp", "bstcm", "vcm", "vss", "nfet", 2.0)
     s += fet("XMtn", "xn", "bstcm", "vcm", "vss", "nfet", 2.0)
@@ -182,18 +192,7 @@ def cdac5():
         s += inv("b%s" % b, "d%sb" % b, "d%s" % b, 0.42)
     groups = [('4', 16, 2.0, 2.0, 1.0), ('3', 8, 1.0, 1.0, 0.5), ('2', 4, 0.5, 0.5, 0.42),
               ('1', 2, 0.42, 0.42, 0.42), ('0', 1, 0.42, 0.42, 0.42), ('x', 1, 0.42, 0.42, 0.42)]
-    for g, n, wi, wp, wn in groups:
-        s += "* group %s: %d unit%s a side\n" % (g if g != 'x' else 'dummy', n, 's' if n > 1 else '')
-        for sd, top, inn, bst in (('p', 'x2p', 'op', 'bstp'), ('n', 'x2n', 'on', 'bstn')):
-            bp = 'b%s%s' % (g, sd)
-            for k in range(n):
-                s += "XC%s%s%d %s %s sky130_fd_pr__cap_mim_m3_1 w=2 l=2\n" % (g, sd, k, top, bp)
-            s += fet("XMi%s%s" % (g, sd), bp, bst, inn, "vss", "nfet", wi)
-            if g == 'x':
-                e = 'vss' if sd == 'p' else 'vdda'
-            else:
-                e = 'd%s' % g if sd == 'p' else 'd%sb' % g
-            s += "Xs%s%s %s %s refenx refenb vrefp vrefn vdda vss %s_side wp=%g wn=%g\n" % (g, sd, bp, e, P, wp, wn)
+    s += array(P, groups, 2, ('x2p', 'op'), ('x2n', 'on'), ('vss', 'vdda'))
     s += "* top plates to vr\n"
     s += fet("XMtp", "x2p", "bstr", "vr", "vss", "nfet", 1.0)
     s += fet("XMtn", "x2n", "bstr", "vr", "vss", "nfet", 1.0)

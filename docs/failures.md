@@ -65,3 +65,83 @@ run with "timestep too small": the noise sources start off the grid. A
 measure that found no second crossing voided the run: the crossing is found
 from the simulated points before a measure is asked for. In ngspice's
 control language `<` and `>` are file redirections (the deck uses lt, gt).
+
+## Bootstrap and CDACs (kaudra_bootstrap, kaudra_cdac4, kaudra_cdac5)
+
+**Gate-line pull-down over its voltage limit.** Symptom: the device that
+discharges the boosted gate line held up to 3.3 V (boosted full scale) when
+the switch turned off (block bench). Cause: it pulled the line
+straight to VSS. Fix: the pull-down ends on the capacitor's bottom plate
+(cbot), and a protection device whose gate is held at VDDA while on shares the
+drop, so no device holds more than max(VB, VDDA).
+
+**Input shorted to ground at turn-off.** Symptom: the sampled input lost tens
+of mV when tracking ended (block bench). Cause: cbot was pulled to VSS
+while the input device (gate on the line, from cbot to `in`) was still on, so
+`in` saw a path to ground. Fix: cbot is pulled down only ~0.3 ns after the
+line has begun to fall (gcb), once that device is off.
+
+**Stage-2 reference PMOS too slow at ss_cold.** Symptom: a stage-2 trial
+passing 1.5 V settled late (block bench, ss_cold). Cause: the PMOS to VREFP
+has only ~0.4 V of overdrive there. Fix: widths 2, 1, 0.5 um on the largest
+groups, checked against the share of CL their junctions add.
+
+**References joining while the bus switches were still half on.** Symptom:
+the residue amplifier's outputs were pulled toward VREFN when stage 2 began
+its first trial (adc_dc, tt, whole converter). Cause: refen, the enable of the
+stage-2 reference switches, followed sampd by four inverters of L = 0.5 um
+(~0.6 ns), less than the bus booster's turn-off. Fix: the four inverters are
+L = 1 um (~1.2 ns at tt).
+
+## Whole converter (kaudra_core, adc_dc)
+
+**VCM collapsed from 0.90 to 0.64 V.** Symptom: codes off by up to 3 LSB and
+17 undecided stage-2 comparisons (adc_dc, tt, first whole run); comparator 2
+saw a common mode of 0.54 V. Cause: the boosters of the VCM and VR switches
+took their `in` from VCM and VR; each lifts its capacitor's bottom plate from
+`in` every cycle, about 0.3 uA a booster, which a 1.15 MOhm divider could not
+supply. Fix: a separate booster level vbl (0.45*VDDA from its own divider) in
+kaudra_vcm, and the VCM divider at 200 kOhm with 10 pF of decoupling.
+
+**The residue amplifier stopped while the stage-2 sample was still being
+taken.** Symptom: the RA outputs moved by 20 mV while the stage-2 top plates
+were closing, and by about 0.8 V before the bus had opened (adc_dc, tt).
+Cause: the amplifier's current paths and its common-mode compensation
+capacitors switched on the amp edge itself, the same edge that opens the
+stage-2 top plates. Fix: ampd falls ~2.5 ns after amp (a slow inverter chain
+inside kaudra_resamp) and the compensation clock ampc ~1.5 ns after that, so
+the amplifier stops after the stage-2 sample has been taken.
+
+**Floating outputs at the operating point.** Symptom: "timestep too small"
+early in a whole-converter run. Cause: the RA outputs are floating nodes in the
+DC operating point and could start far outside the rails (-0.67 V seen).
+Fix: the benches' largest step is 50 ps; the whole-converter runs since
+(adc_dc, ra_gain, tt) have started without the error.
+
+**VR drooped over the gain sweep (bench trap).** Symptom: VR fell from 0.90 to
+0.74 V over the 17 frames of ra_gain and the gain read 6.33 with no linear
+range (ra_gain, tt). Cause: the bench held every stage-2 bit at 0, a trial at
+full scale, so the stage-2 top plates were driven 0.3 V below ground and above
+VDDA each frame, and their switches' junctions leaked charge that VR (a
+250 kOhm divider) replaced. In a conversion the SAR keeps the top plates near
+VR (VR held 0.90 V in adc_dc, tt). Fix: bench_ctrl holds stage 2 at its first
+trial (d4 = 1).
+
+## Residue amplifier, attempt 7 (folded output, not adopted)
+
+**Fold-node charge in the output common mode (open).** Symptom: the outputs
+jumped +0.45 V when amplification started (ra_gain, tt, variant). Cause: the
+fold nodes sit at VDDA during reset and their ~150 fF empties through the
+cascodes into the outputs. A series switch on the fold sources was kicked to
+1.99 V by its clock edge; compensation units on the falling clock were too
+few.
+
+**Sampled current-source gates kicked (open).** Symptom: fold current about
+1.5 times the design value and the reservoir sagging 0.25 V in 12 ns. Cause:
+the fold devices start in triode, so their whole channel couples to the
+falling fold node and raises Vsg by ~40 mV. With the gates on VBP directly,
+VBP dropped 43 mV and recovered only over ~1 us (16 pF through a 2 uA diode).
+
+**The island gave no common-mode stiffness.** Symptom: the whole floating
+island shifted about 0.2 V down. Cause: its well and junction capacitance to
+the substrate was comparable to CL, so charge moved between them.

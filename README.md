@@ -1,0 +1,95 @@
+# KAUDRA
+
+KAUDRA is an 8-bit, 10 MS/s two-stage pipelined SAR ADC on SKY130 at 1.8 V
+(VDDA and VDDD 1.62 to 1.98 V, -40 to 85 C): the monitor converter of an
+optical-link receiver, beside the SerDes logic. Stage 1 resolves 4 bits on a
+MIM capacitor array, a capacitively degenerated dynamic residue amplifier
+gains 8, stage 2 resolves 5 bits, and digital correction
+(`D = 16*D1 + D2 - 8`, clipped to 0..255) gives the 8-bit code. Full scale is
+2.4 V differential (references 1.5 V and 0.3 V), one LSB 9.375 mV; a
+conversion takes eight clocks of an 80 MHz clock, latency two conversions.
+
+This is the first cut: every analog block is hand-written transistor-level
+SPICE, the conversion control is synthesisable SystemVerilog co-simulated with
+the transistors, and the whole converter codes correctly at typical. Corners,
+mismatch, the layout of the residue amplifier, the model and the logic's flow
+are still open (see Status).
+
+## Block diagram
+
+```
+ VREFP VREFN (100 ohm each)    VDDA  VSS                       CLK 80 MHz, RST_N
+   |     |                                                        |
+ [kaudra_vcm] VCM 0.9 V, VR (RA output level), vbl (booster level) v
+   |                                                     [kaudra_ctrl] SystemVerilog
+ VINP -50R-+--[kaudra_bootstrap x2: boosted input switches]        |
+ VINN -50R-+                 v                                      |
+        [kaudra_cdac4] XP,XN ----> [kaudra_resamp] OP,ON ----> [kaudra_cdac5] X2P,X2N
+         4 b, 16 units/side,        CS = 160 units, G = 8,       5 b, 32 units/side,
+         top plates at VCM          output level VR              top plates at VR
+              |                      ^ vbn vbp [kaudra_bias]           |
+      [kaudra_comparator 1] -- cmp1, rdy1 --> ctrl <-- cmp2, rdy2 -- [kaudra_comparator 2]
+      ctrl --> sample1 tp1 d1[3:0] shift ra_rst ra_amp samp2 tp2 d2[4:0] clk_c1 clk_c2
+           --> DOUT[7:0] DVALID UNDEC
+```
+
+Seven `kaudra_bootstrap` instances boost every switch that passes the input,
+VCM, VR or the amplifier's output; only the reference switches are
+transmission gates. `design/kaudra_core.spice` wires the analog blocks and has
+no devices of its own.
+
+## Results
+
+@RESULTS@
+
+## Commands
+
+On a fresh machine with the tools below:
+
+    make adc      # the whole converter at typical: codes of the eight DC points,
+                  # over-range and recovery (about 6 minutes on one core)
+    make check    # what CI runs: builds the logic for the co-simulating benches,
+                  # runs the project's tests, runs `signoff run` on every
+                  # configuration in signoff/, prints signoff/pending
+
+`.ci/run` installs the Debian packages that the checks use and calls
+`make check`.
+
+Tools the project needs on the machine: ngspice 45 (with d_cosim and Icarus'
+`ivlng` interface), Icarus Verilog, python3 with pytest and NumPy, the SKY130
+kit (sky130A) under `$PDK_ROOT`, and `signoff`, the sign-off command. The last
+line of `signoff run` is the verdict: only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed stands in `signoff/pending`;
+this first cut is OPEN.
+
+## Blocks
+
+| file | block | ports, and changes from the plan |
+|---|---|---|
+| design/kaudra_bootstrap.spice | constant-Vgs gate booster, boost = in + ~0.9 VDDA while clk is high; makes its own clock complement | in boost clk vdda vss |
+| design/kaudra_cdac4.spice | stage-1 4-bit differential CDAC, 8-4-2-1-1 units of 4 x 4 um MIM a side, bottom-plate sampling, half-LSB shift | plan's ports plus output `sampd`: samp delayed inside the cell, which clocks the input boosters so the bottom plates leave the input a fixed delay after the top plates open (design review R4) |
+| design/kaudra_comparator.spice | StrongARM with NOR RS latch and a held ready flag | inp inn clk outp outn rdy vdd vss; rdy and the outputs are held through the reset phase until the next decision (second review, case S1) |
+| design/kaudra_resamp.spice | capacitively degenerated dynamic residue amplifier on a floating reservoir | plan's ports plus `bst` (the boosted gate of its VR reset switches, from a kaudra_bootstrap) and `vbn vbp` (bias from kaudra_bias) |
+| design/kaudra_bias.spice | resistor-referenced bias of the amplifier's tails and loads | new leaf cell: vdda vbn vbp vss. Not self-biased (no start-up state), so it has no start-up bench |
+| design/kaudra_cdac5.spice | stage-2 5-bit CDAC, 16-8-4-2-1-1 units of 2 x 2 um MIM a side, bottom plates on the amplifier's bus | plan's ports plus output `sampd`, which clocks the bus boosters (top plates open first) |
+| design/kaudra_vcm.spice | VCM divider between the references; VR from a replica of the pair's source; booster level | plan's ports plus output `vbl`: the boosters of the VCM and VR switches take their `in` from it, since their charge pulled VCM from 0.90 to 0.64 V when they took it from VCM (docs/failures.md) |
+| design/kaudra_core.spice | the analog top, wiring only | vinp vinn vrefp vrefn, the controls of kaudra_ctrl, cmp1 rdy1 cmp2 rdy2, vcm vr vdda vss |
+| rtl/kaudra_ctrl.sv | sequencer (divide by 8), both SAR registers, alignment, correction, output register | plan's ports plus output `undec`: the conversion had an undecided comparator, whose bit was taken as 0 |
+| rtl/kaudra_ctrl_cosim.sv | d_cosim wrapper, one input vector and one output vector | |
+| design/gen/gen_cdac.py | generator of the two CDAC netlists (each unit its own instance, so each has its own mismatch draw) | |
+
+Benches (`benches/`, plain ngspice decks; figures printed as `name = number`):
+ra_gain, ra_supply, ra_offset (the amplifier in the whole core with ideal
+control, benches/bench_ctrl.spice), adc_dc and power (the whole converter with
+kaudra_ctrl co-simulated in Icarus), switch_ron, samp_delay, cmp_decide,
+cmp_offset. `signoff/kaudra.toml` lists the cells, the benches and the
+project's own rows; `signoff/kaudra.limits.toml` is the locked copy of the
+specification's limits.
+
+## Status
+
+@STATUS@
+
+Design failures met on the way, with cause and fix: `docs/failures.md`.
+Attempts on missed rows: `docs/attempts.md`. The review table (findings R1 to
+R9 and the second review's cases): `docs/review.md`.
