@@ -7,8 +7,7 @@
 * samples the residue at c7 rising and its bits stay at the first trial
 * (d4 = 1, the others 0), so that its top plates sit within a residue of VR,
 * as in a conversion. With all bits 0 they were driven 0.3 V below ground and
-* 0.3 V above VDDA each frame, the top-plate switches' junctions leaked, and
-* VR drooped from 0.90 to 0.74 V over the sweep (ra_gain, tt).
+* 0.3 V above VDDA each frame (ra_gain, tt), which a conversion never does.
 *
 * Windows (ns into the frame): trial of bit k at its clock, then the bit's
 * value until c2 of the next frame; shift c6..c2; tracking c7 falling..c2;

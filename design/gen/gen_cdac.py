@@ -57,6 +57,35 @@ def timing(pfx):
     s += inv("e3", "refenb", "refen", 1.0, 0.15)
     s += "* a second copy of refen, buffered, for the side cells\n"
     s += inv("e4", "refenx", "refenb", 1.0, 0.15)
+    s += offdrive("offd", "sampd", "f")
+    return s
+
+
+def offdrive(out, clk, tag):
+    """out = NOR(clk, clk delayed by four inverters at L = 0.5): falls one gate
+    after clk rises, rises ~0.6 ns (tt) after clk falls, once the booster has
+    pulled the switches' gate line down."""
+    s = """* %(o)s = NOR(%(c)s, %(c)s delayed ~0.6 ns): high while the switches that %(c)s
+* clocks are off; it ties their p-well to VSS. It falls one gate after %(c)s
+* rises (before the booster lifts the gate line) and rises only after the
+* booster has pulled the gate line down, so the well is never tied to VSS
+* and to the passed level at once.
+""" % {'o': out, 'c': clk}
+    s += inv(tag + "1", tag + "d1", clk, 0.42, 0.5)
+    s += inv(tag + "2", tag + "d2", tag + "d1", 0.42, 0.5)
+    s += inv(tag + "3", tag + "d3", tag + "d2", 0.42, 0.5)
+    s += inv(tag + "4", tag + "d4", tag + "d3", 0.42, 0.5)
+    s += fet("XM%sn1" % tag, tag + "n", clk, "vdda", "vdda", "pfet", 0.84)
+    s += fet("XM%sn2" % tag, out, tag + "d4", tag + "n", "vdda", "pfet", 0.84)
+    s += fet("XM%sn3" % tag, out, clk, "vss", "vss", "nfet", 0.42)
+    s += fet("XM%sn4" % tag, out, tag + "d4", "vss", "vss", "nfet", 0.42)
+    return s
+
+
+def wellsw(well, boost, level, off):
+    """The two switches of a switched p-well (isolated p-well in deep n-well)."""
+    s = fet("XMw%son" % well, well, boost, level, well, "nfet", 0.42)
+    s += fet("XMw%soff" % well, well, off, "vss", "vss", "nfet", 0.42)
     return s
 
 
@@ -65,14 +94,23 @@ def array(P, groups, unit, pside, nside, dummy):
     group, P side then N side. groups: (name, units, input width, PMOS width,
     NMOS width); unit: the MIM unit's side in um; pside/nside: (top plate,
     input); dummy: what the dummy group's P and N sides are set by."""
-    s = ""
+    s = """* Switched p-wells (design review R2): the input switches of each side sit
+* in one isolated p-well (deep n-well), tied through a small switch to the
+* passed level while they are on, so their threshold does not move with it
+* (with the well on VSS, body effect made Ron 24% less flat over 0.3 to 1.5 V
+* at ss_cold; with the switched well, 1.4%: switch_ron), and tied to VSS while
+* they are off, so no junction of theirs can be forward-biased when the
+* bottom plates move to the references.
+"""
+    s += wellsw("bwp", "bstp", pside[1], "offd")
+    s += wellsw("bwn", "bstn", nside[1], "offd")
     for g, n, wi, wp, wn in groups:
         s += "* group %s: %d unit%s a side\n" % (g if g != 'x' else 'dummy', n, 's' if n > 1 else '')
         for sd, (top, inn), bst in (('p', pside, 'bstp'), ('n', nside, 'bstn')):
             bp = 'b%s%s' % (g, sd)
             for k in range(n):
                 s += "XC%s%s%d %s %s sky130_fd_pr__cap_mim_m3_1 w=%d l=%d\n" % (g, sd, k, top, bp, unit, unit)
-            s += fet("XMi%s%s" % (g, sd), bp, bst, inn, "vss", "nfet", wi)
+            s += fet("XMi%s%s" % (g, sd), bp, bst, inn, "bw" + sd, "nfet", wi)
             if g == 'x':
                 e = dummy[0] if sd == 'p' else dummy[1]
             else:
@@ -133,7 +171,11 @@ def cdac4():
     groups = [('3', 8, 4.0, 4.0, 1.5), ('2', 4, 2.0, 2.0, 0.75), ('1', 2, 1.0, 1.0, 0.42),
               ('0', 1, 0.5, 0.5, 0.42), ('x', 1, 0.5, 0.5, 0.42)]
     s += array(P, groups, 4, ('xp', 'inp'), ('xn', 'inn'), ('shift', 'vdda'))
-    s += "* top plates to vcm\n"
+    s += """* top plates to vcm. Their well stays on VSS: in a switched well (as the
+* input switches have) the models let it, and the floating top plates with
+* it, run up to 10 V during tracking (adc_dc, tt): the models have no
+* junction to clamp a well that is fed only through a switch.
+"""
     s += fet("XMtp", "xp", "bstcm", "vcm", "vss", "nfet", 2.0)
     s += fet("XMtn", "xn", "bstcm", "vcm", "vss", "nfet", 2.0)
     s += ".ends %s\n" % P
@@ -193,7 +235,7 @@ def cdac5():
     groups = [('4', 16, 2.0, 2.0, 1.0), ('3', 8, 1.0, 1.0, 0.5), ('2', 4, 0.5, 0.5, 0.42),
               ('1', 2, 0.42, 0.42, 0.42), ('0', 1, 0.42, 0.42, 0.42), ('x', 1, 0.42, 0.42, 0.42)]
     s += array(P, groups, 2, ('x2p', 'op'), ('x2n', 'on'), ('vss', 'vdda'))
-    s += "* top plates to vr\n"
+    s += "* top plates to vr (well on VSS, as in kaudra_cdac4)\n"
     s += fet("XMtp", "x2p", "bstr", "vr", "vss", "nfet", 1.0)
     s += fet("XMtn", "x2n", "bstr", "vr", "vss", "nfet", 1.0)
     s += ".ends %s\n" % P

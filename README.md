@@ -72,7 +72,7 @@ this first cut is OPEN.
 | design/kaudra_resamp.spice | capacitively degenerated dynamic residue amplifier on a floating reservoir | plan's ports plus `bst` (the boosted gate of its VR reset switches, from a kaudra_bootstrap) and `vbn vbp` (bias from kaudra_bias) |
 | design/kaudra_bias.spice | resistor-referenced bias of the amplifier's tails and loads | new leaf cell: vdda vbn vbp vss. Not self-biased (no start-up state), so it has no start-up bench |
 | design/kaudra_cdac5.spice | stage-2 5-bit CDAC, 16-8-4-2-1-1 units of 2 x 2 um MIM a side, bottom plates on the amplifier's bus | plan's ports plus output `sampd`, which clocks the bus boosters (top plates open first) |
-| design/kaudra_vcm.spice | VCM divider between the references; VR from a replica of the pair's source; booster level | plan's ports plus output `vbl`: the boosters of the VCM and VR switches take their `in` from it, since their charge pulled VCM from 0.90 to 0.64 V when they took it from VCM (docs/failures.md) |
+| design/kaudra_vcm.spice | VCM divider between the references; VR from a replica of the pair's source; booster level | plan's ports plus output `vbl`: the boosters of the VCM and VR switches take their `in` from it, since their charge pulled VCM from 0.90 to 0.64 V when they took it from VCM (see *KAUDRA design failures*) |
 | design/kaudra_core.spice | the analog top, wiring only | vinp vinn vrefp vrefn, the controls of kaudra_ctrl, cmp1 rdy1 cmp2 rdy2, vcm vr vdda vss |
 | rtl/kaudra_ctrl.sv | sequencer (divide by 8), both SAR registers, alignment, correction, output register | plan's ports plus output `undec`: the conversion had an undecided comparator, whose bit was taken as 0 |
 | rtl/kaudra_ctrl_cosim.sv | d_cosim wrapper, one input vector and one output vector | |
@@ -90,6 +90,8 @@ specification's limits.
 
 @STATUS@
 
-Design failures met on the way, with cause and fix: `docs/failures.md`.
-Attempts on missed rows: `docs/attempts.md`. The review table (findings R1 to
-R9 and the second review's cases): `docs/review.md`.
+In `docs/` and `doc/`: *KAUDRA design failures* (each failure met on the
+way, with its cause and fix), *KAUDRA: record of attempts on missed rows*,
+*KAUDRA review table* (findings R1 to R9 of the design review of the plan and
+the second review's cases, with their tests) and *KAUDRA: cases of the second
+review of the plan*.

@@ -17,11 +17,11 @@ attenuation (about 0.93 from its top-plate parasitics).
 | 2 | Same cell in the whole core, real CDACs and bias | `signoff sim signoff/kaudra.toml ra_gain --corner tt`, 2026-12-23 | 5.67 / 6.34 / 6.83 | short: the outputs saturate near +-0.95 V differential where +-1.2 V is needed |
 | 3 | Three common-mode compensation units a side in place of five | same bench, a variant of the cell | 5.08 / 6.10 / 6.96 | worse: output common mode lower, falling side floors sooner |
 | 4 | Four units a side | same bench, a variant | 5.42 / 6.27 / 6.95 | worse |
-| 5 | VR divider four times stiffer (replica 2 um, 25 kOhm Thevenin), VR drooped 0.90 to 0.75 V over the sweep in #2 | same bench, a variant | 5.95 / 6.45 / 6.29 (VR lost its level at 1.98 V) | not adopted: +20 uW for 0.1 of gain; the droop is not the limit |
+| 5 | VR divider four times stiffer (replica 2 um, 25 kOhm Thevenin), VR drooped 0.90 to 0.75 V over the sweep in attempt 2 | same bench, a variant | 5.95 / 6.45 / 6.29 (VR lost its level at 1.98 V) | not adopted: +20 uW for 0.1 of gain; the droop is not the limit |
 | 6 | Second topology: per-side floating islands, folded PMOS cascode with NMOS sink, lvt pair 60/0.35 (bias and VR cells for it not written; ideal bias) | block bench (not kept) | 7.41 / 7.52 / - (ff_hot 1.62 V: 6.96); linear range +-100 mV at tt; offset sigma 2.12 mV; supply step 0.36 LSB | not adopted: misses gain at ff_hot and the supply row, and needs cells that were not built; its source was in a scratch folder that no longer exists |
 | 7 | Folded output on one island: NMOS pair into fold nodes fed by PMOS current sources, PMOS cascodes to the outputs, NMOS sinks (bias cell with L = 2 tails); a PMOS input pair was rejected first, since its sources would need ~1.9 V (pfet_01v8 |Vth| 0.98 V at tt) and an lvt pair leaves the tails no headroom at ss_cold | `signoff sim` ra_gain at tt on a variant configuration, 2026-12-23 | best version 2.71 / 2.51 / 2.25 (earlier ones 1.92 / 2.31 / 2.81) | not adopted: the fold nodes' reset charge lands in the outputs' common mode (+0.45 V), and the sampled fold-source gates are kicked into 1.5 times their current |
 
-Analysis of the limit (from #2's waveforms, read at each frame): the output
+Analysis of the limit (from attempt 2's waveforms, read at each frame): the output
 must swing +-0.6 V on each side around VR (+-1.2 V differential for +-150 mV
 of residue at a gain of 8). The falling output leaves the linear region near
 Vg - Vth of the pair device with the higher gate, about 0.5 V with the stage-1
@@ -38,3 +38,11 @@ rail, or a lower input common mode).
 |---|---|---|---|---|
 | 1 | First cut on its block bench | block bench (not kept) | 0.158 | met there |
 | 2 | Same cell in the whole core | `signoff sim signoff/kaudra.toml ra_supply --corner tt`, 2026-12-23 | 0.35 | missed; one attempt so far |
+
+## Rows flat_s1in, flat_s1cm, flat_s2bus, flat_s2vr (project rows, 20%)
+
+| # | what | run | flatness at ss_cold, s1in / s1cm / s2bus / s2vr | outcome |
+|---|---|---|---|---|
+| 1 | Boosted NMOS switches, wells on VSS | `signoff run signoff/kaudra.toml`, 2026-12-23 (before the switched wells) | 23.6 / 21.9 / 22.0 / 19.4 % | three missed: body effect |
+| 2 | Every group of boosted switches in a switched p-well (tied to the passed level while on, to VSS while off) | `signoff sim signoff/kaudra.toml switch_ron --corner ss_cold`, 2026-12-23 | 1.4 / 1.4 / 1.3 / 1.3 % | not adopted as a whole: the top-plate switches' well ran away to 10 V in adc_dc (tt) |
+| 3 | Switched wells on the input and bus switches only | same bench | 1.4 / 21.9 / 1.3 / 19.4 % | adopted; flat_s1cm still missed |

@@ -36,13 +36,15 @@ died at a reset edge (node ampd). Cause: the default largest step with sharp
 switched edges. Fix in the benches: the transient's step is 50 ps.
 
 **Linear range far short of +-150 mV (open).** Symptom: the first cut's
-incremental gain stays within 1% only to about +-37 mV, and the gain slope
-over +-150 mV is 7.02 at tt, 1.8 V (row 7.52 to 8.48). Cause (analysis, being
-checked by simulation): the current-source loads' and the pair's output
-conductance turn the output voltage into a current that is integrated for the
-rest of the window (a leak with time constant CL/g), growing as the devices
-approach triode; and +-0.6 V per output side leaves little headroom at
-1.62 V. Fix: open; see the pending list and the record of attempts.
+incremental gain stays within 1% only to about +-37 mV on its block bench,
+and in the whole core the gain slope over +-150 mV is 6.34 at tt, 1.8 V (row
+7.52 to 8.48), with a centre gain near 7. Cause, read from the outputs at
+each residue (ra_gain, tt): the outputs saturate near +-0.95 V differential
+where +-1.2 V is needed. The falling output leaves the linear region near
+Vg - Vth of the pair device with the higher gate (about 0.5 V), the rising
+one near 1.52 V (the load's headroom under the reservoir's droop): a window
+of about 1.0 V for a swing of 1.2 V. Fix: open; see the pending list and the
+record of attempts.
 
 ## Comparator (kaudra_comparator)
 
@@ -93,6 +95,27 @@ stage-2 reference switches, followed sampd by four inverters of L = 0.5 um
 (~0.6 ns), less than the bus booster's turn-off. Fix: the four inverters are
 L = 1 um (~1.2 ns at tt).
 
+**Boosted switches not flat at ss_cold.** Symptom: on-resistance over 0.3 to
+1.5 V varied by 23.6% (stage-1 input), 21.9% (stage-1 top plate), 22.0%
+(stage-2 bus) and 19.4% (stage-2 top plate) where 20% is allowed
+(switch_ron, ss_cold). Cause: body effect; with constant Vgs the threshold
+still rises with the passed level, since the wells sat on VSS. Fix, for the
+input and bus switches: each side's group sits in a switched p-well
+(isolated, in deep n-well), tied to the passed level through a small switch
+on the same boosted gate while on, and to VSS while off, by a drive that lets
+go of VSS one gate after the clock rises and takes it again ~0.6 ns after it
+falls: 1.4% and 1.3% at ss_cold.
+
+**Switched well of the top-plate switches ran away (open).** Symptom: with the
+top-plate switches (to VCM, to VR) in a switched well too, the whole
+converter stopped with "timestep too small" at tt, and its waveforms showed
+that well and the stage-1 top plates climbing to 10 V during tracking
+(adc_dc, tt). Cause: in the models nothing clamps a well that is reached only
+through a switch and floating nodes' junctions (the run started with that
+well at 1.9 V at the operating point although its pull-down was on); the
+floating top plates follow it. Fix: those wells stay on VSS; the stage-1
+top-plate switch keeps 21.9% (pending), the stage-2 one 19.4%.
+
 ## Whole converter (kaudra_core, adc_dc)
 
 **VCM collapsed from 0.90 to 0.64 V.** Symptom: codes off by up to 3 LSB and
@@ -112,36 +135,35 @@ stage-2 top plates. Fix: ampd falls ~2.5 ns after amp (a slow inverter chain
 inside kaudra_resamp) and the compensation clock ampc ~1.5 ns after that, so
 the amplifier stops after the stage-2 sample has been taken.
 
-**Floating outputs at the operating point.** Symptom: "timestep too small"
-early in a whole-converter run. Cause: the RA outputs are floating nodes in the
-DC operating point and could start far outside the rails (-0.67 V seen).
-Fix: the benches' largest step is 50 ps; the whole-converter runs since
-(adc_dc, ra_gain, tt) have started without the error.
+**Floating nodes at the operating point.** Symptom: "timestep too small"
+early in a whole-converter run, and in one seeded sample of ra_offset (tt,
+sample 29, the whole run before this fix), which then gave no value. Cause:
+at the operating point the control is idle, so the amplifier's outputs,
+sources and reservoir and both arrays' top plates float, and leakage alone
+set them (-0.61 V seen on the outputs). Fix: the whole-core benches include
+initial conditions for those nodes at the levels the first reset gives them
+(benches/core_ic.spice); the benches' largest step is 50 ps.
 
-**VR drooped over the gain sweep (bench trap).** Symptom: VR fell from 0.90 to
-0.74 V over the 17 frames of ra_gain and the gain read 6.33 with no linear
-range (ra_gain, tt). Cause: the bench held every stage-2 bit at 0, a trial at
-full scale, so the stage-2 top plates were driven 0.3 V below ground and above
-VDDA each frame, and their switches' junctions leaked charge that VR (a
-250 kOhm divider) replaced. In a conversion the SAR keeps the top plates near
-VR (VR held 0.90 V in adc_dc, tt). Fix: bench_ctrl holds stage 2 at its first
-trial (d4 = 1).
+**VR droops under the conversions' charge (open).** Symptom: VR fell from
+0.90 to 0.75 V over the 17 frames of ra_gain (tt), and the benches' figures
+moved from frame to frame while it settled. Cause, measured with current
+probes on a copy of the core (tt): VR supplies about 80 fC a conversion, most
+of it through the amplifier's reset switches when the stage-2 bus joins at
+c5, the rest through the stage-2 top plates, whose common mode comes back
+about 0.1 V below VR because the outputs' common mode rises about 0.1 V while
+amplifying; a 250 kOhm divider cannot hold that. A divider four times stiffer
+held VR at 0.84 V but bought only 0.1 of gain (record of attempts, attempt 5).
+Fix: open. On the way, a bench trap: bench_ctrl held every stage-2 bit at 0,
+which drove the top plates 0.3 V below ground each frame; it now holds the
+first trial (d4 = 1).
 
-## Residue amplifier, attempt 7 (folded output, not adopted)
-
-**Fold-node charge in the output common mode (open).** Symptom: the outputs
-jumped +0.45 V when amplification started (ra_gain, tt, variant). Cause: the
-fold nodes sit at VDDA during reset and their ~150 fF empties through the
-cascodes into the outputs. A series switch on the fold sources was kicked to
-1.99 V by its clock edge; compensation units on the falling clock were too
-few.
-
-**Sampled current-source gates kicked (open).** Symptom: fold current about
-1.5 times the design value and the reservoir sagging 0.25 V in 12 ns. Cause:
-the fold devices start in triode, so their whole channel couples to the
-falling fold node and raises Vsg by ~40 mV. With the gates on VBP directly,
-VBP dropped 43 mV and recovered only over ~1 us (16 pF through a 2 uA diode).
-
-**The island gave no common-mode stiffness.** Symptom: the whole floating
-island shifted about 0.2 V down. Cause: its well and junction capacitance to
-the substrate was comparable to CL, so charge moved between them.
+**Benches read before the core had settled.** Symptom: with the same devices,
+ra_offset's gain estimate read 8.3 or 5.6, and ra_supply's figure 0.35 or
+1.42 LSB at tt, depending only on the floating nodes' start. Cause: both read
+the first frames after the operating point, while VR, VCM and the bias were
+still settling (the output at a fixed residue moved 200 mV over the first
+five frames), and ra_supply compared a step frame with the frame before, so
+the settling counted as a supply shift. Fix: both benches let four frames
+settle first; ra_supply compares each step frame with the mean of the frames
+before and after it. The settling itself is slow because VR and VCM are
+dividers with microsecond time constants (open, with VR above).

@@ -22,14 +22,6 @@ signoff/kaudra.toml BENCH --corner tt` of the same day.
 | S1 comparator reset could clear rdy before the routed logic captures it | cmp_decide `hold_ns`: time from the comparator's clock falling until rdy, outp or outn moves; kaudra_comparator holds rdy and its outputs in latches closed before its StrongARM resets, until the next decision | hold_ns @HOLD@ ns | fixed in the cell; the OpenSTA constraint of cmp and rdy from the routed clk_c edges comes with the logic's flow (pending) |
 | S2 supply ripple moves the sampling instant | samp_delay: delay from tp1 (half VDDD) to the stage-1 top-plate switches' gate falling through VCM + 0.5 V, and its change for +-50 mV on VDDA and VDDD | @SAMP@ | analog part built; the logic's share (routed clock tree) and the model's ripple run come with the model and the flow (pending) |
 
-The second review asked for its cases in doc/design_review.rst; the project
-keeps one review table, this one, and the cases are rows S1 and S2 above. In
-the project's own words:
-
-- S1: a comparator that clears `rdy` when its clock falls races the routed
-  capture flops of the same edge. The comparator cell now keeps `rdy` and its
-  outputs latched through its reset, until its next evaluation; the logic's
-  flow will still constrain the path with the measured hold time.
-- S2: the sampling instant passes through VDDD logic, drivers and a booster,
-  so supply ripple modulates it; the ripple row must include that timing
-  modulation, not only the amplifier's supply sensitivity.
+The second review's cases, in the project's words, are in *KAUDRA: cases of
+the second review of the plan*; both
+held for the plan as written, and this table carries them as rows S1 and S2.
