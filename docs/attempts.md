@@ -21,6 +21,13 @@ attenuation (about 0.93 from its top-plate parasitics).
 | 6 | Second topology: per-side floating islands, folded PMOS cascode with NMOS sink, lvt pair 60/0.35 (bias and VR cells for it not written; ideal bias) | block bench (not kept) | 7.41 / 7.52 / - (ff_hot 1.62 V: 6.96); linear range +-100 mV at tt; offset sigma 2.12 mV; supply step 0.36 LSB | not adopted: misses gain at ff_hot and the supply row, and needs cells that were not built; its source was in a scratch folder that no longer exists |
 | 7 | Folded output on one island: NMOS pair into fold nodes fed by PMOS current sources, PMOS cascodes to the outputs, NMOS sinks (bias cell with L = 2 tails); a PMOS input pair was rejected first, since its sources would need ~1.9 V (pfet_01v8 |Vth| 0.98 V at tt) and an lvt pair leaves the tails no headroom at ss_cold | `signoff sim` ra_gain at tt on a variant configuration, 2026-12-23 | best version 2.71 / 2.51 / 2.25 (earlier ones 1.92 / 2.31 / 2.81) | not adopted: the fold nodes' reset charge lands in the outputs' common mode (+0.45 V), and the sampled fold-source gates are kicked into 1.5 times their current |
 
+The design as it stands, in the whole `signoff run signoff/kaudra.toml` of CI
+on a clean clone (2026-12-23): gain 5.38 / 5.98 / 6.25 at tt, 6.17 / 6.68 /
+6.91 at ss_cold, 4.29 / 5.07 / 5.48 at ff_hot (VDDA 1.62 / 1.8 / 1.98 V). It
+differs from attempt 2 in that the benches now start from set levels of the
+core's floating nodes and the CDACs' input and bus switches sit in switched
+wells.
+
 Analysis of the limit (from attempt 2's waveforms, read at each frame): the output
 must swing +-0.6 V on each side around VR (+-1.2 V differential for +-150 mV
 of residue at a gain of 8). The falling output leaves the linear region near
@@ -37,7 +44,8 @@ rail, or a lower input common mode).
 | # | what | run | shift_lsb | outcome |
 |---|---|---|---|---|
 | 1 | First cut on its block bench | block bench (not kept) | 0.158 | met there |
-| 2 | Same cell in the whole core | `signoff sim signoff/kaudra.toml ra_supply --corner tt`, 2026-12-23 | 0.35 | missed; one attempt so far |
+| 2 | Same cell in the whole core | `signoff sim signoff/kaudra.toml ra_supply --corner tt`, 2026-12-23 | 0.35 (1.00 ss_cold, 2.31 ff_hot) | read as missed, but the bench counted the core's settling from one frame to the next as a shift (KAUDRA design failures: benches read before the core had settled) |
+| 3 | Same cell; the bench lets four frames settle and compares each step frame with the mean of its neighbours | whole signoff run in CI, 2026-12-23 | 0.14 tt, 0.15 ss_cold, 0.24 ff_hot | met, with little margin at ff_hot |
 
 ## Rows flat_s1in, flat_s1cm, flat_s2bus, flat_s2vr (project rows, 20%)
 
@@ -46,3 +54,19 @@ rail, or a lower input common mode).
 | 1 | Boosted NMOS switches, wells on VSS | `signoff run signoff/kaudra.toml`, 2026-12-23 (before the switched wells) | 23.6 / 21.9 / 22.0 / 19.4 % | three missed: body effect |
 | 2 | Every group of boosted switches in a switched p-well (tied to the passed level while on, to VSS while off) | `signoff sim signoff/kaudra.toml switch_ron --corner ss_cold`, 2026-12-23 | 1.4 / 1.4 / 1.3 / 1.3 % | not adopted as a whole: the top-plate switches' well ran away to 10 V in adc_dc (tt) |
 | 3 | Switched wells on the input and bus switches only | same bench | 1.4 / 21.9 / 1.3 / 19.4 % | adopted; flat_s1cm still missed |
+
+## Row offset (sigma at most 3 mV over 30 seeded samples)
+
+| # | what | run | sigma | outcome |
+|---|---|---|---|---|
+| 1 | First cut on its block bench | block bench (not kept) | 3.74 mV | missed |
+| 2 | Same cell in the whole core, read after four settling frames | `signoff sim signoff/kaudra.toml ra_offset --corner tt --samples 30`, 2026-12-23 | 2.77 mV | met |
+| 3 | Same cell; the CDACs gained their well switches, which renumbered the mismatch draws (a new draw of the same devices) | whole signoff run in CI, 2026-12-23 | 3.49 mV | missed |
+
+Analysis: two draws of 30 samples, 2.77 and 3.49 mV, put the sigma near 3 mV,
+at the limit. By hand, the pair alone gives about 1.2 mV (W*L = 16 um2 a
+device); the rest is the mismatch of the tail and load current sources,
+whose difference is integrated over the 12.5 ns window (the tails run near
+weak inversion, so their current matches poorly). A redesign with current
+sources of lower gm/Id and larger area must keep the output window, which
+row gain already finds too narrow.
