@@ -79,8 +79,9 @@ same run:
 The pattern (codes below mid-scale low, above it high, by up to 2 LSB) is the
 interstage gain error of row gain.
 
-Run times, same machine (8 cores): the whole CI run took 21 min 8 s, of
-which the sign-off's spec check took 1264 s; `make adc` (adc_dc at tt on one
+Run times, same machine (8 cores): the whole CI run took 18 min 23 s, of
+which the sign-off's spec check took 1100 s (an earlier whole run of the same
+design and benches took 21 min 8 s, 1264 s); `make adc` (adc_dc at tt on one
 core, nothing else running) took 5 min 35 s on 2026-12-23.
 
 

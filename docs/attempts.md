@@ -64,7 +64,7 @@ rail, or a lower input common mode).
 | 3 | Same cell; the CDACs gained their well switches, which renumbered the mismatch draws (a new draw of the same devices) | whole signoff run in CI, 2026-12-23 | 3.49 mV | missed |
 
 Analysis: two draws of 30 samples, 2.77 and 3.49 mV, put the sigma near 3 mV,
-at the limit. By hand, the pair alone gives about 1.2 mV (W*L = 16 um2 a
+at the limit. From the kit's mismatch coefficient, the pair alone gives about 1.2 mV (W*L = 16 um2 a
 device); the rest is the mismatch of the tail and load current sources,
 whose difference is integrated over the 12.5 ns window (the tails run near
 weak inversion, so their current matches poorly). A redesign with current
