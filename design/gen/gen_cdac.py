@@ -63,13 +63,14 @@ def timing(pfx):
 
 def offdrive(out, clk, tag):
     """out = NOR(clk, clk delayed by four inverters at L = 0.5): falls one gate
-    after clk rises, rises ~0.6 ns (tt) after clk falls, once the booster has
-    pulled the switches' gate line down."""
+    after clk rises, rises ~0.6 ns (tt) after clk falls."""
     s = """* %(o)s = NOR(%(c)s, %(c)s delayed ~0.6 ns): high while the switches that %(c)s
 * clocks are off; it ties their p-well to VSS. It falls one gate after %(c)s
-* rises (before the booster lifts the gate line) and rises only after the
-* booster has pulled the gate line down, so the well is never tied to VSS
-* and to the passed level at once.
+* rises, while the booster is still lifting the gate line, and rises ~0.6 ns
+* after %(c)s falls, when the booster has pulled the gate line most of the
+* way down (adc_dc, tt: line at 0.84 V, well pull-down half on), so the well's
+* two switches overlap only briefly, after the top plates have opened, and
+* the well is on VSS before the references join (~1.2 ns).
 """ % {'o': out, 'c': clk}
     s += inv(tag + "1", tag + "d1", clk, 0.42, 0.5)
     s += inv(tag + "2", tag + "d2", tag + "d1", 0.42, 0.5)
@@ -84,7 +85,8 @@ def offdrive(out, clk, tag):
 
 def wellsw(well, boost, level, off):
     """The two switches of a switched p-well (isolated p-well in deep n-well)."""
-    s = fet("XMw%son" % well, well, boost, level, well, "nfet", 0.42)
+    s = "* well %s: minimum switches (0.42 um), they charge only the well's junctions\n" % well
+    s += fet("XMw%son" % well, well, boost, level, well, "nfet", 0.42)
     s += fet("XMw%soff" % well, well, off, "vss", "vss", "nfet", 0.42)
     return s
 
@@ -172,9 +174,9 @@ def cdac4():
               ('0', 1, 0.5, 0.5, 0.42), ('x', 1, 0.5, 0.5, 0.42)]
     s += array(P, groups, 4, ('xp', 'inp'), ('xn', 'inn'), ('shift', 'vdda'))
     s += """* top plates to vcm. Their well stays on VSS: in a switched well (as the
-* input switches have) the models let it, and the floating top plates with
-* it, run up to 10 V during tracking (adc_dc, tt): the models have no
-* junction to clamp a well that is fed only through a switch.
+* input switches have) it ran, and the floating top plates with it, up to
+* 10 V during tracking (adc_dc, tt), already at 1.9 V at the operating point
+* with its pull-down on; the cause is not found yet.
 """
     s += fet("XMtp", "xp", "bstcm", "vcm", "vss", "nfet", 2.0)
     s += fet("XMtn", "xn", "bstcm", "vcm", "vss", "nfet", 2.0)

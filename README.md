@@ -145,8 +145,8 @@ prints it. In short:
   amplifier's layout, and the four planted faults.
 - Known weaknesses without a row of their own: VR and VCM are dividers with
   microsecond time constants, so the core takes several conversions to settle
-  after power-up; each comparator draws about 21 uW at tt, twice the plan's
-  share.
+  after power-up; each comparator draws about 21 uW at tt (cmp_decide, same whole
+  run), twice the plan's share.
 
 
 In `docs/` and `doc/`: *KAUDRA design failures* (each failure met on the

@@ -46,6 +46,14 @@ one near 1.52 V (the load's headroom under the reservoir's droop): a window
 of about 1.0 V for a swing of 1.2 V. Fix: open; see the pending list and the
 record of attempts.
 
+**Offset at the limit (open).** Symptom: input-referred offset sigma 2.77 mV
+on one draw of 30 seeded samples and 3.49 mV on another (ra_offset, tt; the
+second in the whole CI run), against 3 mV. Cause (estimate from the kit's
+mismatch coefficient, not yet split by simulation): the pair gives about
+1.2 mV; the rest is the tail and load current sources' mismatch, integrated
+over the 12.5 ns window, with the tails near weak inversion. Fix: open (record
+of attempts, row offset).
+
 ## Comparator (kaudra_comparator)
 
 **Two nodes with one name.** Symptom: in reset the operating point had the
@@ -110,11 +118,12 @@ falls: 1.4% and 1.3% at ss_cold.
 top-plate switches (to VCM, to VR) in a switched well too, the whole
 converter stopped with "timestep too small" at tt, and its waveforms showed
 that well and the stage-1 top plates climbing to 10 V during tracking
-(adc_dc, tt). Cause: in the models nothing clamps a well that is reached only
-through a switch and floating nodes' junctions (the run started with that
-well at 1.9 V at the operating point although its pull-down was on); the
-floating top plates follow it. Fix: those wells stay on VSS; the stage-1
-top-plate switch keeps 21.9% (pending), the stage-2 one 19.4%.
+(adc_dc, tt). Cause: not found. The run started with that well at 1.9 V at
+the operating point although its pull-down was on, and the floating top
+plates, whose junctions sit in that well, followed it; a model that lets a
+well reached only through a switch float up is suspected, not shown. Fix
+(a workaround): those wells stay on VSS; the stage-1 top-plate switch keeps
+21.9% (pending), the stage-2 one 19.4%.
 
 ## Whole converter (kaudra_core, adc_dc)
 
@@ -140,7 +149,8 @@ early in a whole-converter run, and in one seeded sample of ra_offset (tt,
 sample 29, the whole run before this fix), which then gave no value. Cause:
 at the operating point the control is idle, so the amplifier's outputs,
 sources and reservoir and both arrays' top plates float, and leakage alone
-set them (-0.61 V seen on the outputs). Fix: the whole-core benches include
+set them (-0.61 V seen on the outputs); the deck then printed -300 mV from its
+failed measures, a run that signoff voided. Fix: the whole-core benches include
 initial conditions for those nodes at the levels the first reset gives them
 (benches/core_ic.spice); the benches' largest step is 50 ps.
 
