@@ -1,45 +1,4 @@
 KAUDRA comparator: decision time, polarity, output hold after clk falls, power
-* The comparator fires at 80 MHz (clk high for half of each 12.5 ns period,
-* as clk_c1/clk_c2 are). Each input is a 300 fF capacitor (the stage-2 CDAC
-* top plate, the lighter and so the worse for kickback) charged from the
-* source through 100 ohm while clk is low and left floating while clk is
-* high, as a top plate floats during a trial. The differential input of
-* each cycle, in V (cm 0.9 V):
-*   +1m -1m +1m -1m +1.2 -1m -1.2 +1m -1m +1m, then +1m (a last edge)
-* +/-1.2 V puts the inputs at 1.5 V and 0.3 V (stage-1 full scale); the
-* 1 mV cycle after each checks that no memory of it is left.
-* Figures:
-*   t_decide_ns     worst time from clk rising (50%) to rdy rising (50%),
-*                   1 mV cycles
-*   wrong_decisions cycles where, at clk falling and 1 ns later, rdy is not 1
-*                   or outp/outn disagree with the input's sign
-*   hold_ns         least time from clk falling (50%) until rdy, outp or outn
-*                   moves by 10% of vdd
-*   latch_margin_ns least time from the rdy latch closing (ckb rising) to
-*                   the latch's data rn rising (the StrongARM's reset)
-*   kick_mv         largest change of the floating differential input
-*                   between clk rising and the decision, 1 mV cycles
-*   power_uw        average vdd current times vdd over 8 cycles, firing at
-*                   80 MHz (clk is driven by the logic and not counted)
-*   noise_mv        input-referred noise estimate, rms (see below)
-*
-* Noise estimate (ngspice has no device noise in a transient, and trnoise
-* cannot be seeded). The input pair's channel noise is referred to its
-* gates, 4kT*gamma/gm each with gamma = 1, and injected as seeded trrandom
-* sources (40 ps steps, sigma = sqrt(S/(2*40 ps)); the comparator's
-* integration window is ~0.2 ns, well inside that band) in series with both
-* inputs of a second comparator, Xnz. gm is that of one input device at the
-* start of integration: a replica stack (tail on, drains at vdd, gates at
-* vcm_in) gives the tail node, then one device biased there gives gm by a
-* +/-1 mV difference. Xnz fires 160 times at 200 MHz (a second transient,
-* the first comparator held in reset) with its input alternating between
-* +a and -a (a = 0.3 mV); with P+ and P- the shares of outp = 1 (80 cycles
-* each), noise_mv = 2a/(Q(P+) - Q(P-)), Q the inverse normal
-* (Abramowitz-Stegun 26.2.23). The comparator itself does the band
-* limiting. The latch devices' noise is left out, and 80 cycles a side
-* leave about +/-20% of statistical error: an estimate of the dominant part.
-* Printed with it: gm_us, ones_p, ones_n.
-
 .param per = {1/fclk}
 .param t0 = 5n
 * differential input of cycle k
@@ -328,16 +287,16 @@ if pm lt 0.5
   let xm = -xm
 end
 let noise_mv = 1e3*2*an/(xp - xm)
-print gm_us
-print ones_p
-print ones_n
-print t_decide_ns
-print wrong_decisions
-print hold_ns
-print latch_margin_ns
-print kick_mv
-print power_uw
-print undecided
-print noise_mv
+echo "gm_us = $&gm_us"
+echo "ones_p = $&ones_p"
+echo "ones_n = $&ones_n"
+echo "t_decide_ns = $&t_decide_ns"
+echo "wrong_decisions = $&wrong_decisions"
+echo "hold_ns = $&hold_ns"
+echo "latch_margin_ns = $&latch_margin_ns"
+echo "kick_mv = $&kick_mv"
+echo "power_uw = $&power_uw"
+echo "undecided = $&undecided"
+echo "noise_mv = $&noise_mv"
 .endc
 .end

@@ -1,15 +1,5 @@
 KAUDRA comparator: input-referred offset by binary search
-* One seeded sample per run (signoff --samples N). The inputs are the same
-* 300 fF floating top-plate model as in cmp_decide, set through 100 ohm while
-* clk is low, at cm vcm_in. Each step is one fresh decision from the reset
-* state (a transient from the operating point, clk low 1 ns, then high);
-* the differential input is moved by `alter` (the mismatch draw is kept).
-* Search: 14 halvings of +/-60 mV, resolution 7 uV.
-* Figures:
-*   offset_mv   signed, the differential input v(inp)-v(inn) at which the
-*               decision flips (outp = 1 above it)
-*   undecided   steps where rdy was still 0 at the end of the step (a step
-*               this close to the threshold counts as outp = 0)
+* binary search of the flip point, one seeded sample a run
 
 .param vd0 = 0
 Vdda vdd 0 {vdd}
@@ -59,7 +49,7 @@ repeat 14
   destroy all
 end
 let offset_mv = (lo + hi)/2*1e3
-print offset_mv
-print undecided
+echo "offset_mv = $&offset_mv"
+echo "undecided = $&undecided"
 .endc
 .end

@@ -1,16 +1,5 @@
 KAUDRA samp_delay: supply sensitivity of the stage-1 sampling instant (analog part)
-* Second-review case: supply ripple moves the sampling instant. With bottom-
-* plate sampling the instant is the opening of the stage-1 top-plate switches:
-* tp1 falls at c2 rising, and the VCM booster (kaudra_bootstrap, clk = tp1)
-* pulls their gate (bstcm) down. This bench measures the delay from tp1 at
-* half VDDD to bstcm falling through VCM + 0.5 V (the switch is off below
-* about VCM + Vth), with VDDA and VDDD both at the corner's value (frame 1),
-* 50 mV above it (frame 2) and 50 mV below it (frame 3), held over each whole
-* frame. kaudra_core with ideal control (bench_ctrl); stage-1 input 0.
-* Figures: tp_delay_ps (frame 1), tp_delay_sens_ps (the larger |change| for
-* +-50 mV). The logic's share (CLK to tp1 through the routed clock tree
-* against VDDD) comes from the routed netlist, a later build step; the model's
-* ripple run adds both.
+* frames at the corner supply, +50 mV and -50 mV
 .include $ROOT/design/kaudra_core.spice
 .include $ROOT/benches/core_ic.spice
 .include $ROOT/benches/bench_ctrl.spice

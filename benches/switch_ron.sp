@@ -1,19 +1,5 @@
 KAUDRA switch_ron: on-resistance of the boosted switches as they sit in the cells
-* What it measures: each switch is driven by a real kaudra_bootstrap and passes
-* a slow ramp of its level (0.2 -> 1.6 V in 14 ns, 0.1 V/ns, the slope of a
-* full-scale 5 MHz sine) into its own group of MIM units. The current through
-* the switch is C * d(Vcap)/dt, Vcap the voltage across the group's units
-* (inner bottom-plate node probed as v(x.node)); the drop across it is
-* v(level) - v(inner node). Ron = drop / current, read where the level
-* crosses 0.3, 0.5, .. 1.5 V. C is measured in the same run at the same
-* corner on a copy of the group's units (MIM has corner dw and ca), charged
-* by a known current. The few fF of junction on the inner node and the
-* booster's own finite tracking are included, as in the cells.
-* Switches: s1in = stage-1 input switch of the MSB group (8 units, P side);
-* s1cm = stage-1 top-plate switch to vcm (all 16 units of one side);
-* s2bus = stage-2 bus switch of the MSB group (16 units, P side);
-* s2vr = stage-2 top-plate switch to vr (all 32 units of one side).
-* Prints ron_<name>_max_ohm and ron_<name>_flat_pct = 100*(Rmax - Rmin)/Rmin.
+* ramp through each booster-driven switch into its own units
 Vdda vdda 0 {vdd}
 Vrp vrefp 0 {vrefp}
 Vrn vrefn 0 {vrefn}
