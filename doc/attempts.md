@@ -54,6 +54,7 @@ rail, or a lower input common mode).
 | 1 | Boosted NMOS switches, wells on VSS | `signoff run signoff/kaudra.toml`, 2026-12-23 (before the switched wells) | 23.6 / 21.9 / 22.0 / 19.4 % | three missed: body effect |
 | 2 | Every group of boosted switches in a switched p-well (tied to the passed level while on, to VSS while off) | `signoff sim signoff/kaudra.toml switch_ron --corner ss_cold`, 2026-12-23 | 1.4 / 1.4 / 1.3 / 1.3 % | not adopted as a whole: the top-plate switches' well ran away to 10 V in adc_dc (tt) |
 | 3 | Switched wells on the input and bus switches only | same bench | 1.4 / 21.9 / 1.3 / 19.4 % | adopted; flat_s1cm still missed |
+| 4 | The stage-1 top-plate switches in their own switched p-well, released by a drive of their own clock tp (offt, one gate after tp rises, ~0.6 ns after it falls) rather than the input switches' sampd | `signoff sim signoff/kaudra.toml switch_ron --corner ss_cold` and `... adc_dc --corner tt` on a copy of the generator, 2026-12-23 | 1.4 / 1.4 / 1.3 / 19.4 % | not adopted: adc_dc at tt stopped with "timestep too small" at 131 ns; at its operating point the well sat at 1.95 V with its pull-down on, the symptom of attempt 2 |
 
 ## Row offset (sigma at most 3 mV over 30 seeded samples)
 
