@@ -1,7 +1,3 @@
-# KAUDRA: make adc (the whole converter at typical), make check (what CI runs).
-# Tools the project needs on the machine: ngspice 45 (with d_cosim and Icarus'
-# ivlng), Icarus Verilog, python3, and the sign-off command `signoff`, whose
-# last line is the verdict: only SIGNOFF PASS is signed off.
 SHELL := /bin/bash
 BUILD := build
 PYTEST ?= /usr/bin/python3 -m pytest
@@ -10,24 +6,24 @@ PYTEST ?= /usr/bin/python3 -m pytest
 
 all: build
 
-# The Icarus build of the logic that the co-simulating benches load.
+# icarus build for the co-simulating benches
 build: $(BUILD)/kaudra_ctrl.vvp
 
 $(BUILD)/kaudra_ctrl.vvp: rtl/kaudra_ctrl.sv rtl/kaudra_ctrl_cosim.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ rtl/kaudra_ctrl_cosim.sv rtl/kaudra_ctrl.sv
 
-# The whole converter at typical on the eight DC points, over-range and recovery.
+# whole converter at typical
 adc: build
 	signoff sim signoff/kaudra.toml adc_dc --corner tt --out $(BUILD)/adc
 	@grep -E "^code_|^max_error_lsb|^overrange_errors|^undecided" \
 	  $(BUILD)/adc/spec/adc_dc/tt/run.log
 
-# The project's own tests.
+# project tests
 test: build
 	$(PYTEST) -q tests
 
-# Sign-off: every configuration in signoff/, whole, then the pending list.
+# sign-off of every configuration
 signoff: build
 	@rc=0; for cfg in signoff/*.toml; do \
 	  case $$cfg in *.limits.toml) continue;; esac; \

@@ -1,11 +1,4 @@
-"""Post script of the power bench: the analog share plus the routed logic's.
-
-Reads the analog figures that benches/power.sp printed (run.log in
-$SIGNOFF_DIR) and the logic's power from the routed netlist's power report
-(build/flow/kaudra_ctrl/power_tt.rpt, written by `make flow`). It prints
-total_mw only when that report exists and gives a total power line; without
-it the power row has no figure and stays open, as the pending list says.
-"""
+"""Total power: the analog share of benches/power.sp plus the routed logic's report."""
 import os
 import re
 import sys
