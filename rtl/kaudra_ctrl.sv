@@ -1,29 +1,3 @@
-// kaudra_ctrl: conversion control of KAUDRA, the 8-bit two-stage pipelined SAR ADC.
-//
-// One conversion is eight clocks c0..c7 of the 80 MHz CLK (10 MS/s). The
-// counter `ph` holds k during clock c_k. Every analog control leaves this
-// module straight from a flip-flop (or as the OR of two overlapping ones), so
-// no decode glitch reaches a switch:
-//
-//   sample1, tp1  stage-1 tracking       c7 falling .. c2 rising
-//   d1, shift     stage-1 trials         c2..c5 rising, final code and shift at c6 rising
-//   clk_c1        comparator 1 fires     CLK falling in c2..c5 (falls at the capture edge)
-//   ra_rst        residue-amp reset      c7 falling .. c6 rising
-//   ra_amp        residue-amp amplifies  c6 rising .. c7 rising
-//   samp2, tp2    stage-2 sampling       c5 rising .. c7 rising
-//   d2            stage-2 trials         c7, c0, c1, c2, c3 rising; final at c4 rising
-//   clk_c2        comparator 2 fires     CLK falling in c7, c0..c3
-//   dout, dvalid  corrected code         loaded at c5 rising, dvalid high for c5
-//
-// A bit is captured at the rising edge after its comparator fired. A
-// comparator whose rdy is low at capture gives a fixed 0 and flags the
-// conversion (`undec`, valid with dvalid). Correction: D = 16*D1 + D2 - 8,
-// clipped to 0..255. Latency: the code of the sample taken at c2 of frame n
-// leaves at c5 of frame n+1.
-//
-// Power (design review R9): only the counter, the enable flops and the active
-// SAR bits change on most clocks; the alignment and output registers load
-// once a conversion (enables that the flow can turn into clock gates).
 `timescale 1ns/1ps
 module kaudra_ctrl (
     input  logic       clk,
@@ -51,7 +25,12 @@ module kaudra_ctrl (
     logic [2:0] ph_next;
     assign ph_next = ph + 3'd1;
 
-    // ---- timing flops ----------------------------------------------------
+    // timing flops
+    // While rst_n is low the reset values hold stage 1 tracking, the residue
+    // amplifier in reset and the stage-2 plates on the amplifier's bus, so
+    // every floating node of the core sits on VCM or VR through a closed
+    // switch. Each control still leaves a flop or the OR of two overlapping
+    // flops, so none can glitch.
     logic trk_n;                  // negedge: high from c7 falling to c0 falling
     logic trk_p;                  // high during c0, c1
     logic rst_p;                  // high during c0..c5
@@ -64,7 +43,7 @@ module kaudra_ctrl (
             trk_p   <= 1'b1;
             rst_p   <= 1'b1;
             ra_amp  <= 1'b0;
-            samp2_q <= 1'b0;
+            samp2_q <= 1'b1;
             en1     <= 1'b0;
             en2     <= 1'b0;
         end else begin
@@ -97,7 +76,7 @@ module kaudra_ctrl (
     assign clk_c1 = ~clk & en1;
     assign clk_c2 = ~clk & en2;
 
-    // ---- SAR registers -----------------------------------------------------
+    // SAR registers
     logic bit1, bit2;
     assign bit1 = rdy1 & cmp1;    // undecided -> 0
     assign bit2 = rdy2 & cmp2;
@@ -145,7 +124,7 @@ module kaudra_ctrl (
         end
     end
 
-    // ---- correction and output register -------------------------------------
+    // correction and output register
     logic signed [9:0] sum;
     assign sum = $signed({2'b00, d1_hold, 4'b0000}) + $signed({5'b00000, d2}) - 10'sd8;
 

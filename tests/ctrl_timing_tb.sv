@@ -1,9 +1,3 @@
-// ctrl_timing_tb: a project test of kaudra_ctrl in Icarus (not the locked
-// logic bench, which a later issue brings). It checks, against the plan's
-// conversion-timing table, the level of every analog control in each half
-// clock of several conversions, and codes a list of DC inputs through ideal
-// stages (comparators that answer at once) to the expected output codes,
-// including over-range and an undecided comparator. Last line: "N passed, N failed".
 `timescale 1ns/1ps
 module ctrl_timing_tb;
     logic rst_n;
@@ -15,6 +9,13 @@ module ctrl_timing_tb;
     kaudra_ctrl dut (.*);
 
     always #6.25 clk = ~clk;
+
+    // reset: released off an edge, asserted again mid-conversion later
+    localparam real t_release = 53.3;
+    localparam real t_second = 1500.4;
+    localparam real t_second_release = 1541.9;
+    int reset_checks = 0;
+    bit first = 1;
 
     int passed = 0, failed = 0;
     task automatic check(input bit ok, input string what);
@@ -50,10 +51,10 @@ module ctrl_timing_tb;
         for (k = 0; k < 12; k++) want[k] = ideal_code(vin_list[k]);
         vin_now = vin_list[0];
         rst_n = 0;
-        #3 rst_n = 1;
-        // frames start at each rising edge where ph becomes 0
+        #(t_release) rst_n = 1;
         forever begin
             @(posedge clk); #3;
+            if (!rst_n) continue;
             h = 2 * dut.ph;
             check(sample1 == (h <= 3), $sformatf("sample1 h=%0d", h));
             check(tp1 == sample1, "tp1");
@@ -61,8 +62,9 @@ module ctrl_timing_tb;
             check(ra_amp == (h == 12), $sformatf("ra_amp h=%0d", h));
             check(samp2 == in_set(h, 10, 13) && tp2 == samp2, $sformatf("samp2 h=%0d", h));
             check(clk_c1 == 0 && clk_c2 == 0, "comparator clocks low in high half");
-            if (frame > 0) check(shift == (h >= 12 || h <= 3), $sformatf("shift h=%0d", h));
+            if (frame > 0 && !first) check(shift == (h >= 12 || h <= 3), $sformatf("shift h=%0d", h));
             @(negedge clk); #3;
+            if (!rst_n) continue;
             h = 2 * dut.ph + 1;
             check(sample1 == (h == 15 || h <= 3), $sformatf("sample1 h=%0d", h));
             check(ra_rst == (h == 15 || h <= 11), $sformatf("ra_rst h=%0d", h));
@@ -70,6 +72,42 @@ module ctrl_timing_tb;
             check(clk_c2 == (h == 15 || h <= 7), $sformatf("clk_c2 h=%0d", h));
         end
     end
+
+    // reset state, with the clock running
+    always #1.7 if (!rst_n && $realtime > 0.5) begin
+        reset_checks++;
+        check(sample1 && tp1, "reset: stage 1 tracking");
+        check(ra_rst && !ra_amp, "reset: amplifier in reset");
+        check(samp2 && tp2, "reset: stage-2 plates on the bus and VR");
+        check(!clk_c1 && !clk_c2, "reset: comparators idle");
+        check(d1 == 0 && !shift && d2 == 0 && !dvalid, "reset: registers cleared");
+    end
+
+    // a second reset mid-conversion, then the timing table again
+    initial begin
+        #(t_second) rst_n = 0;
+        #0.01 check(sample1 && tp1 && ra_rst && !ra_amp && samp2 && tp2,
+                    "reset state at once on rst_n falling");
+        #(t_second_release - t_second - 0.01) rst_n = 1;
+    end
+    always @(posedge rst_n) first = 1;
+    always @(posedge clk) if (rst_n && dut.ph == 3'd6) first <= 0;
+
+    // each analog control changes once at most, and only on a clock or reset edge
+    realtime t_edge = -1.0;
+    always @(clk or rst_n) t_edge = $realtime;
+    task automatic edge_check(input string name, inout realtime t_last);
+        check($realtime == t_edge, {name, " changes off an edge"});
+        check($realtime != t_last, {name, " glitch"});
+        t_last = $realtime;
+    endtask
+    realtime t_s1 = -1, t_rr = -1, t_ra = -1, t_s2 = -1, t_c1 = -1, t_c2 = -1;
+    always @(sample1) edge_check("sample1", t_s1);
+    always @(ra_rst)  edge_check("ra_rst", t_rr);
+    always @(ra_amp)  edge_check("ra_amp", t_ra);
+    always @(samp2)   edge_check("samp2", t_s2);
+    always @(clk_c1)  edge_check("clk_c1", t_c1);
+    always @(clk_c2)  edge_check("clk_c2", t_c2);
 
     // sampling instants and the residue handed to stage 2
     always @(posedge clk) if (rst_n) begin
@@ -100,8 +138,10 @@ module ctrl_timing_tb;
     end
 
     initial begin
-        #(100 * 14);
+        #(t_second_release + 100 * 3);
         check(nout >= 12, "twelve codes out");
+        check(reset_checks > 40, "reset state checked");
+        $display("reset checks %0d", reset_checks);
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
     end

@@ -1,4 +1,4 @@
-"""The project's tests of the conversion control (Icarus)."""
+"""Tests of the conversion control in Icarus."""
 import os
 import subprocess
 
@@ -30,3 +30,11 @@ def test_cosim_wrapper_builds(tmp_path):
                     os.path.join(ROOT, "rtl", "kaudra_ctrl_cosim.sv"),
                     os.path.join(ROOT, "rtl", "kaudra_ctrl.sv")], check=True)
     assert vvp.stat().st_size > 0
+
+
+def test_reset_state(tmp_path):
+    """Reset state held with the clock running, entered at once mid-conversion."""
+    out = run_tb("tests/ctrl_timing_tb.sv", tmp_path)
+    counts = [l for l in out.splitlines() if l.startswith("reset checks")]
+    assert counts and int(counts[0].split()[-1]) > 40, out
+    assert not [l for l in out.splitlines() if l.startswith("FAIL") and "reset" in l], out
