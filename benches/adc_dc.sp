@@ -1,18 +1,9 @@
 KAUDRA adc_dc: the whole converter on eight DC points, over-range and recovery
-* kaudra_core (every analog block as transistors) with kaudra_ctrl co-simulated
-* in Icarus through d_cosim. Frame n (100 ns, clocks c0..c7) samples its input
-* at c2 rising (25 ns into the frame); its code leaves at c5 of frame n+1 and
-* is read at 70 ns into frame n+1.
-*
-* Frames: 0 warm-up; 1..16 the centres of codes 3, 47, 64, 100, 127, 128, 191,
-* 252, two conversions each (full-scale jumps between samples, design review
-* R4); 17 +1.3 V (must give 255); 18 -1.3 V (must give 0); 19 the centre of
-* code 127 (recovery, must be within 1 LSB).
-* Figures: code_NN of each frame, max_error_lsb (worst |code - k| over frames
-* 1..16), overrange_errors (frames 17..19 wrong), undecided (conversions with
-* an undecided comparator).
+* Frame n (100 ns) samples at c2 rising and its code is read at 70 ns into
+* frame n+1. Frame 0 is the reset, RST_N low to 105 ns; frames 1..16 hold the
+* centres of codes 3, 47, 64, 100, 127, 128, 191, 252 two conversions each,
+* 17 is +1.3 V, 18 is -1.3 V, 19 the centre of code 127 again.
 .include $ROOT/design/kaudra_core.spice
-.include $ROOT/benches/core_ic.spice
 
 * supplies, references behind rref, the signal behind rsig
 Vdda vdda 0 {vdd}
@@ -43,12 +34,12 @@ Bsn vinn_s 0 V = vcm_in - 0.5*v(vd)
 Rsp vinp_s vinp {rsig}
 Rsn vinn_s vinn {rsig}
 
-* 80 MHz clock with real edges; reset released at 5 ns
+* 80 MHz clock, reset for the first frame
 Vclk clk 0 pulse(0 {vddd} 0 {tedge} {tedge} {0.5/fclk - tedge} {1/fclk})
-Vrst rst_n 0 pwl(0 0 5n 0 5.2n {vddd})
+Vrst rst_n 0 pwl(0 0 105n 0 {105n + tedge} {vddd})
 
 Xcore vinp vinn vrefp vrefn sample1 tp1 d13 d12 d11 d10 shift ra_rst ra_amp samp2 tp2
-+ d24 d23 d22 d21 d20 clk_c1 clk_c2 cmp1 rdy1 cmp2 rdy2 vcm vr vdda 0 kaudra_core
++ d24 d23 d22 d21 d20 clk_c1 clk_c2 cmp1 rdy1 cmp2 rdy2 rst_n vcm vr vdda 0 kaudra_core
 
 * logic: analog -> digital at half VDDD, the co-simulated control, digital -> analog
 aain [clk rst_n cmp1 rdy1 cmp2 rdy2] [dclk drst dcmp1 drdy1 dcmp2 drdy2] a2d
@@ -70,14 +61,72 @@ Bcode code 0 V = 128*(v(o7)>0.9) + 64*(v(o6)>0.9) + 32*(v(o5)>0.9) + 16*(v(o4)>0
 + + 8*(v(o3)>0.9) + 4*(v(o2)>0.9) + 2*(v(o1)>0.9) + (v(o0)>0.9)
 
 .tran 50p 2.08u
-.save v(code) v(dvalid) v(undec)
+.save v(code) v(dvalid) v(undec) v(vr) v(vcm) v(xcore.vrref) v(xcore.vctref)
++ v(xcore.op) v(xcore.on) v(xcore.xp) v(xcore.xn) v(xcore.x2p) v(xcore.x2n)
++ v(xcore.xdac2.b4p) v(xcore.xdac2.b4n) v(xcore.xdac2.b0p) v(xcore.xdac2.b0n)
 .control
 run
-compose want values 3 3 3 47 47 64 64 100 100 127 127 128 128 191 191 252 252 255 0 127
+
+* levels of the floating nodes at the end of the reset
+let tl = 100e-9
+meas tran lvr find v(vr) at=$&tl
+meas tran lvcm find v(vcm) at=$&tl
+meas tran lrr find v(xcore.vrref) at=$&tl
+meas tran lcr find v(xcore.vctref) at=$&tl
+let dev = vector(11)
+meas tran l0 find v(xcore.op) at=$&tl
+meas tran l1 find v(xcore.on) at=$&tl
+meas tran l2 find v(xcore.x2p) at=$&tl
+meas tran l3 find v(xcore.x2n) at=$&tl
+meas tran l4 find v(xcore.xdac2.b4p) at=$&tl
+meas tran l5 find v(xcore.xdac2.b4n) at=$&tl
+meas tran l6 find v(xcore.xdac2.b0p) at=$&tl
+meas tran l7 find v(xcore.xdac2.b0n) at=$&tl
+meas tran l8 find v(xcore.xp) at=$&tl
+meas tran l9 find v(xcore.xn) at=$&tl
+let dev[0] = abs(l0 - lvr)
+let dev[1] = abs(l1 - lvr)
+let dev[2] = abs(l2 - lvr)
+let dev[3] = abs(l3 - lvr)
+let dev[4] = abs(l4 - lvr)
+let dev[5] = abs(l5 - lvr)
+let dev[6] = abs(l6 - lvr)
+let dev[7] = abs(l7 - lvr)
+let dev[8] = abs(l8 - lvcm)
+let dev[9] = abs(l9 - lvcm)
+let dev[10] = max(abs(lvr - lrr), abs(lvcm - lcr))
+let level_err = 1e3 * max(dev)
+echo "vr_reset = $&lvr"
+echo "vcm_reset = $&lvcm"
+echo "level_error_mv = $&level_err"
+
+* VR and VCM over the conversions, read as each amplification starts
+let vrmin = 10
+let vrmax = -10
+let vcmin = 10
+let vcmax = -10
+let n = 1
+while n < 20
+  let ta = n * 100e-9 + 75e-9
+  meas tran vra find v(vr) at=$&ta
+  meas tran vca find v(vcm) at=$&ta
+  let vrmin = min(vrmin, vra)
+  let vrmax = max(vrmax, vra)
+  let vcmin = min(vcmin, vca)
+  let vcmax = max(vcmax, vca)
+  let n = n + 1
+end
+let vr_span = 1e3 * (vrmax - vrmin)
+let vcm_span = 1e3 * (vcmax - vcmin)
+echo "vr_span_mv = $&vr_span"
+echo "vcm_span_mv = $&vcm_span"
+
+compose want values 0 3 3 47 47 64 64 100 100 127 127 128 128 191 191 252 252 255 0 127
 let maxerr = 0
 let overr = 0
 let undecided = 0
 let nvalid = 0
+let wake = 0
 let n = 1
 while n < 20
   let tread = (n + 1) * 100e-9 + 70e-9
@@ -92,6 +141,11 @@ while n < 20
     let undecided = undecided + 1
   end
   let e = abs(c - want[n])
+  if wake = 0
+    if e < 1.5
+      let wake = n
+    end
+  end
   let lim = 0
   if n > 18
     let lim = 1
@@ -114,6 +168,14 @@ if nvalid < 19
   let maxerr = 255
 end
 echo "max_error_lsb = $&maxerr"
+* wake-up: from the release to the first code read within 1 LSB
+if wake > 0
+  meas tran tdv when v(dvalid)=0.9 rise=$&wake
+  let wakeup = (tdv - 105e-9) * 1e9
+else
+  let wakeup = 1e4
+end
+echo "wakeup_ns = $&wakeup"
 echo "overrange_errors = $&overr"
 echo "undecided = $&undecided"
 .endc

@@ -1,15 +1,11 @@
 KAUDRA power: the whole converter converting a -1 dBFS near-Nyquist sine at typical
-* kaudra_core with kaudra_ctrl co-simulated (as adc_dc), converting a -1 dBFS
-* sine at 2047/4096 of 10 MS/s (4.998 MHz) for 16 conversions after one
-* warm-up frame. Average power over frames 1..16 (1.6 us) delivered by each
-* supply and reference source, counted as |V * I| so that a reference that
-* sinks current is charged for it too.
-* Figures (uW): p_vdda_uw, p_vddd_uw, p_vrefp_uw, p_vrefn_uw, analog_uw.
-* VDDD feeds only the logic, which runs here as an Icarus model and draws
-* nothing: the logic's share comes from the routed netlist's power report,
-* which the post script (benches/power_post.py) adds to give total_mw.
+* kaudra_core with kaudra_ctrl co-simulated as in adc_dc, frame 0 the reset,
+* then 16 conversions of a -1 dBFS sine at 2047/4096 of 10 MS/s. Power is
+* averaged over frames 1..16 for each supply and reference source, as |V * I|
+* so that a reference that sinks current is charged for it too. The logic
+* runs as an Icarus model and draws nothing from VDDD here: the post script
+* adds the routed netlist's power report to give total_mw.
 .include $ROOT/design/kaudra_core.spice
-.include $ROOT/benches/core_ic.spice
 
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
@@ -26,12 +22,12 @@ Bsn vinn_s 0 V = vcm_in - 0.5*amp*sin(2*pi*fin*time)
 Rsp vinp_s vinp {rsig}
 Rsn vinn_s vinn {rsig}
 
-* 80 MHz clock with real edges; reset released at 5 ns
+* 80 MHz clock, reset for the first frame
 Vclk clk 0 pulse(0 {vddd} 0 {tedge} {tedge} {0.5/fclk - tedge} {1/fclk})
-Vrst rst_n 0 pwl(0 0 5n 0 5.2n {vddd})
+Vrst rst_n 0 pwl(0 0 105n 0 {105n + tedge} {vddd})
 
 Xcore vinp vinn vrefp vrefn sample1 tp1 d13 d12 d11 d10 shift ra_rst ra_amp samp2 tp2
-+ d24 d23 d22 d21 d20 clk_c1 clk_c2 cmp1 rdy1 cmp2 rdy2 vcm vr vdda 0 kaudra_core
++ d24 d23 d22 d21 d20 clk_c1 clk_c2 cmp1 rdy1 cmp2 rdy2 rst_n vcm vr vdda 0 kaudra_core
 
 * logic: analog -> digital at half VDDD, the co-simulated control, digital -> analog
 aain [clk rst_n cmp1 rdy1 cmp2 rdy2] [dclk drst dcmp1 drdy1 dcmp2 drdy2] a2d

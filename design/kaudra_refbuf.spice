@@ -1,0 +1,48 @@
+.subckt kaudra_refbuf_amp in fb out vbn vdda vss
+* input pair, 0.25 uA a side
+XM1a da fb tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1b n1 in tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT tail vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* mirror load
+XM3a da da vdda vdda sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM3b n1 da vdda vdda sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+* The diode on n1 keeps the first stage's gain near 3, so its pole stays
+* above the output pole set by the decoupling.
+XMD n1 n1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDS n1 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* output stage, 15 times the diode
+XM2 out n1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS out vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* decoupling, about 13 pF
+XCO vss out vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
+.ends kaudra_refbuf_amp
+
+.subckt kaudra_refbuf_bias vbn rst_n vdda vss
+* about 0.5 uA at tt
+XRB1 vdda rb1 vss sky130_fd_pr__res_xhigh_po_0p35 l=105
+XRB2 rb1 rb2 vss sky130_fd_pr__res_xhigh_po_0p35 l=105
+XRB3 rb2 rb3 vss sky130_fd_pr__res_xhigh_po_0p35 l=105
+XRB4 rb3 vbn vss sky130_fd_pr__res_xhigh_po_0p35 l=105
+XMB vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCB vss vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* precharge, twenty times the bias while rst_n is low
+* At power-up the bias alone takes about 2 us to charge the mirror gates, so
+* the buffers run on twenty times their current until the reset is released.
+* Its gate rises through an RC of about 1 us, so the buffers follow the bias
+* down at the release. Cut at once, the bias kicked VR by 15 mV.
+XRPG rst_n pg vss sky130_fd_pr__res_xhigh_po_0p35 l=175
+XCPG vss pg vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPR rp pg vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRPR rp vbn vss sky130_fd_pr__res_xhigh_po_0p35 l=17.5
+.ends kaudra_refbuf_bias
+
+.subckt kaudra_refbuf vrref vctref rst_n vr vct vdda vss
+Xbias vbn rst_n vdda vss kaudra_refbuf_bias
+Xbr vrref vr vr vbn vdda vss kaudra_refbuf_amp
+Xbc vctref vct vct vbn vdda vss kaudra_refbuf_amp
+.ends kaudra_refbuf
