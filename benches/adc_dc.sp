@@ -95,7 +95,7 @@ let dev[7] = abs(l7 - lvr)
 let dev[8] = abs(l8 - lvcm)
 let dev[9] = abs(l9 - lvcm)
 let dev[10] = max(abs(lvr - lrr), abs(lvcm - lcr))
-let level_err = 1e3 * max(dev)
+let level_err = 1e3 * vecmax(dev)
 echo "vr_reset = $&lvr"
 echo "vcm_reset = $&lvcm"
 echo "level_error_mv = $&level_err"

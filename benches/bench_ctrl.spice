@@ -39,7 +39,7 @@ Brs ra_rst 0 V = v(vddd) * min(1, v(rs) + v(zrs))
 Bamp ra_amp 0 V = v(vddd) * v(am)
 Bsamp2 samp2 0 V = v(vddd) * min(1, v(s2) + v(zr))
 Btp2 tp2 0 V = v(vddd) * min(1, v(s2) + v(zr))
-Bd24 d24 0 V = v(vddd) * (1 - v(zrs))
+Bd24 d24 0 V = v(vddd)
 Vd23 d23 0 0
 Vd22 d22 0 0
 Vd21 d21 0 0
