@@ -9,15 +9,15 @@ Vrun run 0 {vddd}
 Xbias vbn run vdda 0 kaudra_refbuf_bias
 
 * loop broken at each buffer's feedback gate
-Xar vrref fbr vr vbn vdda 0 kaudra_refbuf_amp
+Xar vrref fbr vr vbn vdda 0 kaudra_refbuf_amp nt=10 wm=2.1 k=30 ns=20 nc=24
 Vpr fbr vr dc 0 ac 1
-Xac vctref fbc vct vbn vdda 0 kaudra_refbuf_amp
+Xac vctref fbc vct vbn vdda 0 kaudra_refbuf_amp nt=5 wm=1.05 k=15 ns=15 nc=16
 Vpc fbc vct dc 0 ac 1
 
 * load steps of 1 uA, sourced then sunk
-Xsr vrref vrs vrs vbn vdda 0 kaudra_refbuf_amp
+Xsr vrref vrs vrs vbn vdda 0 kaudra_refbuf_amp nt=10 wm=2.1 k=30 ns=20 nc=24
 Isr vrs 0 pwl(0 0 1u 0 1.002u 1u 3u 1u 3.002u 0 5u 0 5.002u -1u 7u -1u 7.002u 0)
-Xsc vctref vcs vcs vbn vdda 0 kaudra_refbuf_amp
+Xsc vctref vcs vcs vbn vdda 0 kaudra_refbuf_amp nt=5 wm=1.05 k=15 ns=15 nc=16
 Isc vcs 0 pwl(0 0 1u 0 1.002u 1u 3u 1u 3.002u 0 5u 0 5.002u -1u 7u -1u 7.002u 0)
 
 * power-up with the reset held
@@ -63,17 +63,29 @@ let rout_vr = abs(vr1 - vr0) / 1e-6 / 1e3
 let rout_vct = abs(vc1 - vc0) / 1e-6 / 1e3
 echo "rout_vr_kohm = $&rout_vr"
 echo "rout_vct_kohm = $&rout_vct"
+let esr = abs(v(vrs) - vr1)
+let esc = abs(v(vcs) - vc1)
+meas tran tsr when esr=0.5m cross=last from=1u to=2.99u
+meas tran tsc when esc=0.5m cross=last from=1u to=2.99u
+let settle = (max(tsr, tsc) - 1u) * 1e9
+echo "settle_ns = $&settle"
+
+* power-up: ramp at 0, reset released at 200 ns
 meas tran vrf find v(vrp) at=2.4u
 meas tran vcf find v(vctp) at=2.4u
 let er = abs(v(vrp) - vrf)
 let ec = abs(v(vctp) - vcf)
-meas tran tr when er=2m cross=last from=0 to=200n
-meas tran tc when ec=2m cross=last from=0 to=200n
+meas tran tr when er=2m cross=last from=0 to=2.4u
+meas tran tc when ec=2m cross=last from=0 to=2.4u
 let tpre = max(tr, tc) * 1e9
+meas tran rr find er at=200n
+meas tran rc find ec at=200n
+let rerr = max(rr, rc) * 1e3
 meas tran wr max er from=200n to=2.4u
 meas tran wc max ec from=200n to=2.4u
 let wake = max(wr, wc) * 1e3
-echo "precharge_ns = $&tpre"
+echo "powerup_ns = $&tpre"
+echo "reset_error_mv = $&rerr"
 echo "release_step_mv = $&wake"
 let pwb = -v(vddp) * i(vddp)
 let pwl = -v(vddq) * i(vddq)

@@ -1,24 +1,25 @@
-.subckt kaudra_refbuf_amp in fb out vbn vdda vss
-* input pair, 0.25 uA a side
+.subckt kaudra_refbuf_amp in fb out vbn vdda vss nt=5 wm=1.05 k=10 ns=10 nc=16
+* input pair on nt bias units
 XM1a da fb tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM1b n1 in tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT tail vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMT tail vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m={nt} ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* mirror load
-XM3a da da vdda vdda sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XM3b n1 da vdda vdda sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* mirror load, its width in the ratio of its current to the diode's
+XM3a da da vdda vdda sky130_fd_pr__pfet_01v8 w={wm} l=0.5 ad={0.29*wm} as={0.29*wm} pd={2*wm + 0.58} ps={2*wm + 0.58}
+XM3b n1 da vdda vdda sky130_fd_pr__pfet_01v8 w={wm} l=0.5 ad={0.29*wm} as={0.29*wm} pd={2*wm + 0.58} ps={2*wm + 0.58}
 
-* The diode on n1 keeps the first stage's gain near 3, so its pole stays
-* above the output pole set by the decoupling.
-XMD n1 n1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The diode on n1 keeps the first stage's gain low, and short devices keep
+* the gate capacitance of n1 small, so its pole stays well above the output
+* pole that the decoupling sets.
+XMD n1 n1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMDS n1 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* output stage, 15 times the diode
-XM2 out n1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS out vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* output stage, k times the diode, against ns bias units
+XM2 out n1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m={k} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS out vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m={ns} ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* decoupling, about 13 pF
-XCO vss out vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* decoupling, about 0.83 pF a unit
+XCO vss out vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m={nc} ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends kaudra_refbuf_amp
 
 .subckt kaudra_refbuf_bias vbn rst_n vdda vss
@@ -43,6 +44,9 @@ XRPR rp vbn vss sky130_fd_pr__res_xhigh_po_0p35 l=17.5
 
 .subckt kaudra_refbuf vrref vctref rst_n vr vct vdda vss
 Xbias vbn rst_n vdda vss kaudra_refbuf_bias
-Xbr vrref vr vr vbn vdda vss kaudra_refbuf_amp
-Xbc vctref vct vct vbn vdda vss kaudra_refbuf_amp
+* VR sources about 1 uA into the amplifier's reset, more or less with the
+* residue, so its buffer has four times the transconductance and balances
+* at that load (3 uA out against a 2 uA sink).
+Xbr vrref vr vr vbn vdda vss kaudra_refbuf_amp nt=10 wm=2.1 k=30 ns=20 nc=24
+Xbc vctref vct vct vbn vdda vss kaudra_refbuf_amp nt=5 wm=1.05 k=15 ns=15 nc=16
 .ends kaudra_refbuf
