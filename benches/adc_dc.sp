@@ -73,7 +73,7 @@ meas tran lvr find v(vr) at=$&tl
 meas tran lvcm find v(vcm) at=$&tl
 meas tran lrr find v(xcore.vrref) at=$&tl
 meas tran lcr find v(xcore.vctref) at=$&tl
-let dev = vector(11)
+let dev = vector(10)
 meas tran l0 find v(xcore.op) at=$&tl
 meas tran l1 find v(xcore.on) at=$&tl
 meas tran l2 find v(xcore.x2p) at=$&tl
@@ -94,11 +94,14 @@ let dev[6] = abs(l6 - lvr)
 let dev[7] = abs(l7 - lvr)
 let dev[8] = abs(l8 - lvcm)
 let dev[9] = abs(l9 - lvcm)
-let dev[10] = max(abs(lvr - lrr), abs(lvcm - lcr))
 let level_err = 1e3 * vecmax(dev)
 echo "vr_reset = $&lvr"
 echo "vcm_reset = $&lvcm"
+let vr_offset = 1e3 * (lvr - lrr)
+let vcm_offset = 1e3 * (lvcm - lcr)
 echo "level_error_mv = $&level_err"
+echo "vr_offset_mv = $&vr_offset"
+echo "vcm_offset_mv = $&vcm_offset"
 
 * VR and VCM over the conversions, read as each amplification starts
 let vrmin = 10

@@ -44,9 +44,10 @@ XRPR rp vbn vss sky130_fd_pr__res_xhigh_po_0p35 l=17.5
 
 .subckt kaudra_refbuf vrref vctref rst_n vr vct vdda vss
 Xbias vbn rst_n vdda vss kaudra_refbuf_bias
-* VR sources about 1 uA into the amplifier's reset, more or less with the
-* residue, so its buffer has four times the transconductance and balances
-* at that load (3 uA out against a 2 uA sink).
-Xbr vrref vr vr vbn vdda vss kaudra_refbuf_amp nt=10 wm=2.1 k=30 ns=20 nc=24
+* VR sources about 2.5 uA into the amplifier's reset, which appears only
+* when conversions start, so its buffer has eight times the transconductance
+* of the VCM buffer and balances at about 1 uA of load (3 uA out against a
+* 2 uA sink).
+Xbr vrref vr vr vbn vdda vss kaudra_refbuf_amp nt=20 wm=4.2 k=30 ns=20 nc=38
 Xbc vctref vct vct vbn vdda vss kaudra_refbuf_amp nt=5 wm=1.05 k=15 ns=15 nc=16
 .ends kaudra_refbuf
