@@ -1,7 +1,6 @@
 KAUDRA samp_delay: supply sensitivity of the stage-1 sampling instant (analog part)
 * frames at the corner supply, +50 mV and -50 mV
 .include $ROOT/design/kaudra_core.spice
-.include $ROOT/benches/core_ic.spice
 .include $ROOT/benches/bench_ctrl.spice
 
 .param dv = 0.05
@@ -17,9 +16,9 @@ Rsp vinp_s vinp {rsig}
 Rsn vinn_s vinn {rsig}
 
 Xctl vddd sample1 tp1 d13 d12 d11 d10 shift ra_rst ra_amp samp2 tp2
-+ d24 d23 d22 d21 d20 clk_c1 clk_c2 bench_ctrl b3=1 b2=0 b1=0 b0=0
++ d24 d23 d22 d21 d20 clk_c1 clk_c2 rst_n bench_ctrl b3=1 b2=0 b1=0 b0=0
 Xcore vinp vinn vrefp vrefn sample1 tp1 d13 d12 d11 d10 shift ra_rst ra_amp samp2 tp2
-+ d24 d23 d22 d21 d20 clk_c1 clk_c2 cmp1 rdy1 cmp2 rdy2 vcm vr vdda 0 kaudra_core
++ d24 d23 d22 d21 d20 clk_c1 clk_c2 cmp1 rdy1 cmp2 rdy2 rst_n vcm vr vdda 0 kaudra_core
 
 Bth th 0 V = v(vcm) + 0.5
 Bhalf half 0 V = 0.5 * v(vddd)
