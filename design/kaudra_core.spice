@@ -31,7 +31,8 @@ Xcmp1 xn xp clk_c1 cmp1 cmp1b rdy1 vdda vss kaudra_comparator
 * residue amplifier and its bias
 Xbias vdda vbn vbp vss kaudra_bias
 Xbsra vbl bstra ra_rst vdda vss kaudra_bootstrap
-Xra xp xn op on vr ra_rst ra_amp bstra vbn vbp vdda vss kaudra_resamp
+Xrat ra_amp ra_rst ampd ampb ampc rstb vdda vss kaudra_ratiming
+Xra xp xn op on vr ra_rst rstb ampd ampb ampc bstra vbn vbp vdda vss kaudra_resamp
 * stage 2
 Xbs2p op bst2p sampd2 vdda vss kaudra_bootstrap
 Xbs2n on bst2n sampd2 vdda vss kaudra_bootstrap
