@@ -1,23 +1,69 @@
-* kaudra_bias: resistor-referenced bias for the residue amplifier (kaudra_resamp).
-* Iref = (VDDA - Vgs(MD))/R into a diode NMOS gives VBN; a copy of Iref into a
-* diode PMOS gives VBP. Neither node is self-biased: no start-up circuit is
-* needed. Iref rises with VDDA (1.62 to 1.98 V) while gm/Id falls with
-* temperature; first cut, its spread over corners is not yet characterised.
-* Ports: vdda, vbn (tail gate bias), vbp (load gate bias), vss.
-.subckt kaudra_bias vdda vbn vbp vss
-* R = 100 um of xhigh poly (2 kOhm/sq, w = 0.35): ~0.58 MOhm, Iref ~1.9 uA at tt.
-XR1 vdda rb vss sky130_fd_pr__res_xhigh_po_0p35 l=100
-XR2 rb vbn vss sky130_fd_pr__res_xhigh_po_0p35 l=1
-* Reference diode: same L as the RA tails (1 um), 1/40 of one tail's width.
-XMD vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* Copy of Iref for the PMOS reference: same device as MD.
-XMC vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* PMOS diode: same L as the RA loads (2 um), 1/40 of one load's width.
-XMP vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Decoupling (MOS capacitors, ~5 pF each, biased into inversion): VBN
-* (~0.7 V) on an NMOS to VSS, VBP (VDDA - 1.2 V) on a PMOS to VDDA, so that VBP
-* moves with VDDA as the load diode does. Each bias node feeds switched
-* current sources; 5 pF keeps the kick of each amplification start small.
-XCN vss vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCP vdda vbp vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=10 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+.subckt kaudra_bias vdda vbn vbp vbc vbpc vctref vrref vss
++ rgm=80 rsr=360 rnc=720 rpc=540 rr1=362 rr2=500
+
+* constant-gm core
+* ng runs at the input pair's current density (same L), so the pair's gm
+* follows 1/R; res_high_po keeps its temperature coefficient in ngspice.
+XMP1 pg pg vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP2 ng pg vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMN2 pg ng nr nr sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XR nr vss vss sky130_fd_pr__res_high_po_0p35 l={rgm}
+
+* start-up
+XMS1a su vss su1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS1b su1 vss su2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS1c su2 vss vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS2 su ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS3 pg su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* tail gate
+* ten tail fingers in series: a tenth of one finger's current, same narrow-width shift
+XMP3 vbn pg vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNT0 vbn vbn mnt1 vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMNT1 mnt1 vbn mnt2 vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMNT2 mnt2 vbn mnt3 vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMNT3 mnt3 vbn mnt4 vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMNT4 mnt4 vbn mnt5 vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMNT5 mnt5 vbn mnt6 vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMNT6 mnt6 vbn mnt7 vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMNT7 mnt7 vbn mnt8 vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMNT8 mnt8 vbn mnt9 vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMNT9 mnt9 vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* load gate, ten load fingers in series
+XMN3 vbp ng vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPL0 vbp vbp mpl1 vdda sky130_fd_pr__pfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPL1 mpl1 vbp mpl2 vdda sky130_fd_pr__pfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPL2 mpl2 vbp mpl3 vdda sky130_fd_pr__pfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPL3 mpl3 vbp mpl4 vdda sky130_fd_pr__pfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPL4 mpl4 vbp mpl5 vdda sky130_fd_pr__pfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPL5 mpl5 vbp mpl6 vdda sky130_fd_pr__pfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPL6 mpl6 vbp mpl7 vdda sky130_fd_pr__pfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPL7 mpl7 vbp mpl8 vdda sky130_fd_pr__pfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPL8 mpl8 vbp mpl9 vdda sky130_fd_pr__pfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPL9 mpl9 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* top-plate level: pair replica above the tails' headroom
+XMP4 vctref pg vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNR vctref vctref vsr vsr sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRS vsr vss vss sky130_fd_pr__res_high_po_0p35 l={rsr}
+
+* cascode gates
+XMP5 vbc pg vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNC vbc vbc nc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRC nc vss vss sky130_fd_pr__res_high_po_0p35 l={rnc}
+XMN4 vbpc ng vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPC vbpc vbpc npc vdda sky130_fd_pr__pfet_01v8 w=0.53 l=0.3 ad=0.15 as=0.15 pd=1.6 ps=1.6
+XRP vdda npc vss sky130_fd_pr__res_high_po_0p35 l={rpc}
+
+* output level
+XRR1 vdda vrref vss sky130_fd_pr__res_high_po_0p35 l={rr1}
+XRR2 vrref vss vss sky130_fd_pr__res_high_po_0p35 l={rr2}
+
+* decoupling
+XCN vss vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCP vdda vbp vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=10 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCC vss vbc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCPC vdda vbpc vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=10 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends kaudra_bias
