@@ -29,10 +29,10 @@ Xdac1 xp xn vinp vinn bst1p bst1n vrefp vrefn vcm bstcm sample1 tp1 d13 d12 d11 
 + sampd1 vdda vss kaudra_cdac4
 Xcmp1 xn xp clk_c1 cmp1 cmp1b rdy1 vdda vss kaudra_comparator
 * residue amplifier and its bias
-Xbias vdda vbn vbp vss kaudra_bias
+Xbias vdda vbn vbp vbc vbpc vctref vrref vss kaudra_bias
 Xbsra vbl bstra ra_rst vdda vss kaudra_bootstrap
 Xrat ra_amp ra_rst ampd ampb ampc rstb vdda vss kaudra_ratiming
-Xra xp xn op on vr ra_rst rstb ampd ampb ampc bstra vbn vbp vdda vss kaudra_resamp
+Xra xp xn op on vr ra_rst rstb ampd ampb ampc bstra vbn vbp vbc vbpc vdda vss kaudra_resamp
 * stage 2
 Xbs2p op bst2p sampd2 vdda vss kaudra_bootstrap
 Xbs2n on bst2n sampd2 vdda vss kaudra_bootstrap
