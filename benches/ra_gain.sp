@@ -47,7 +47,9 @@ run
 meas tran op0 find v(xcore.op) at=187.45e-9
 meas tran on0 find v(xcore.on) at=187.45e-9
 meas tran vr0 find v(vr) at=187.45e-9
-meas tran xd0 find v(xcore.xp, xcore.xn) at=187.45e-9
+meas tran xp0 find v(xcore.xp) at=187.45e-9
+meas tran xn0 find v(xcore.xn) at=187.45e-9
+let xd0 = xp0 - xn0
 meas tran rt0 find v(xcore.xra.rtop) at=187.45e-9
 meas tran rb0 find v(xcore.xra.rbot) at=187.45e-9
 meas tran sp0 find v(xcore.xra.sp) at=187.45e-9
@@ -55,7 +57,9 @@ meas tran sn0 find v(xcore.xra.sn) at=187.45e-9
 meas tran op1 find v(xcore.op) at=287.45e-9
 meas tran on1 find v(xcore.on) at=287.45e-9
 meas tran vr1 find v(vr) at=287.45e-9
-meas tran xd1 find v(xcore.xp, xcore.xn) at=287.45e-9
+meas tran xp1 find v(xcore.xp) at=287.45e-9
+meas tran xn1 find v(xcore.xn) at=287.45e-9
+let xd1 = xp1 - xn1
 meas tran rt1 find v(xcore.xra.rtop) at=287.45e-9
 meas tran rb1 find v(xcore.xra.rbot) at=287.45e-9
 meas tran sp1 find v(xcore.xra.sp) at=287.45e-9
@@ -63,7 +67,9 @@ meas tran sn1 find v(xcore.xra.sn) at=287.45e-9
 meas tran op2 find v(xcore.op) at=387.45e-9
 meas tran on2 find v(xcore.on) at=387.45e-9
 meas tran vr2 find v(vr) at=387.45e-9
-meas tran xd2 find v(xcore.xp, xcore.xn) at=387.45e-9
+meas tran xp2 find v(xcore.xp) at=387.45e-9
+meas tran xn2 find v(xcore.xn) at=387.45e-9
+let xd2 = xp2 - xn2
 meas tran rt2 find v(xcore.xra.rtop) at=387.45e-9
 meas tran rb2 find v(xcore.xra.rbot) at=387.45e-9
 meas tran sp2 find v(xcore.xra.sp) at=387.45e-9
@@ -71,7 +77,9 @@ meas tran sn2 find v(xcore.xra.sn) at=387.45e-9
 meas tran op3 find v(xcore.op) at=487.45e-9
 meas tran on3 find v(xcore.on) at=487.45e-9
 meas tran vr3 find v(vr) at=487.45e-9
-meas tran xd3 find v(xcore.xp, xcore.xn) at=487.45e-9
+meas tran xp3 find v(xcore.xp) at=487.45e-9
+meas tran xn3 find v(xcore.xn) at=487.45e-9
+let xd3 = xp3 - xn3
 meas tran rt3 find v(xcore.xra.rtop) at=487.45e-9
 meas tran rb3 find v(xcore.xra.rbot) at=487.45e-9
 meas tran sp3 find v(xcore.xra.sp) at=487.45e-9
@@ -79,7 +87,9 @@ meas tran sn3 find v(xcore.xra.sn) at=487.45e-9
 meas tran op4 find v(xcore.op) at=587.45e-9
 meas tran on4 find v(xcore.on) at=587.45e-9
 meas tran vr4 find v(vr) at=587.45e-9
-meas tran xd4 find v(xcore.xp, xcore.xn) at=587.45e-9
+meas tran xp4 find v(xcore.xp) at=587.45e-9
+meas tran xn4 find v(xcore.xn) at=587.45e-9
+let xd4 = xp4 - xn4
 meas tran rt4 find v(xcore.xra.rtop) at=587.45e-9
 meas tran rb4 find v(xcore.xra.rbot) at=587.45e-9
 meas tran sp4 find v(xcore.xra.sp) at=587.45e-9
@@ -87,7 +97,9 @@ meas tran sn4 find v(xcore.xra.sn) at=587.45e-9
 meas tran op5 find v(xcore.op) at=687.45e-9
 meas tran on5 find v(xcore.on) at=687.45e-9
 meas tran vr5 find v(vr) at=687.45e-9
-meas tran xd5 find v(xcore.xp, xcore.xn) at=687.45e-9
+meas tran xp5 find v(xcore.xp) at=687.45e-9
+meas tran xn5 find v(xcore.xn) at=687.45e-9
+let xd5 = xp5 - xn5
 meas tran rt5 find v(xcore.xra.rtop) at=687.45e-9
 meas tran rb5 find v(xcore.xra.rbot) at=687.45e-9
 meas tran sp5 find v(xcore.xra.sp) at=687.45e-9
@@ -95,7 +107,9 @@ meas tran sn5 find v(xcore.xra.sn) at=687.45e-9
 meas tran op6 find v(xcore.op) at=787.45e-9
 meas tran on6 find v(xcore.on) at=787.45e-9
 meas tran vr6 find v(vr) at=787.45e-9
-meas tran xd6 find v(xcore.xp, xcore.xn) at=787.45e-9
+meas tran xp6 find v(xcore.xp) at=787.45e-9
+meas tran xn6 find v(xcore.xn) at=787.45e-9
+let xd6 = xp6 - xn6
 meas tran rt6 find v(xcore.xra.rtop) at=787.45e-9
 meas tran rb6 find v(xcore.xra.rbot) at=787.45e-9
 meas tran sp6 find v(xcore.xra.sp) at=787.45e-9
@@ -103,7 +117,9 @@ meas tran sn6 find v(xcore.xra.sn) at=787.45e-9
 meas tran op7 find v(xcore.op) at=887.45e-9
 meas tran on7 find v(xcore.on) at=887.45e-9
 meas tran vr7 find v(vr) at=887.45e-9
-meas tran xd7 find v(xcore.xp, xcore.xn) at=887.45e-9
+meas tran xp7 find v(xcore.xp) at=887.45e-9
+meas tran xn7 find v(xcore.xn) at=887.45e-9
+let xd7 = xp7 - xn7
 meas tran rt7 find v(xcore.xra.rtop) at=887.45e-9
 meas tran rb7 find v(xcore.xra.rbot) at=887.45e-9
 meas tran sp7 find v(xcore.xra.sp) at=887.45e-9
@@ -111,7 +127,9 @@ meas tran sn7 find v(xcore.xra.sn) at=887.45e-9
 meas tran op8 find v(xcore.op) at=987.45e-9
 meas tran on8 find v(xcore.on) at=987.45e-9
 meas tran vr8 find v(vr) at=987.45e-9
-meas tran xd8 find v(xcore.xp, xcore.xn) at=987.45e-9
+meas tran xp8 find v(xcore.xp) at=987.45e-9
+meas tran xn8 find v(xcore.xn) at=987.45e-9
+let xd8 = xp8 - xn8
 meas tran rt8 find v(xcore.xra.rtop) at=987.45e-9
 meas tran rb8 find v(xcore.xra.rbot) at=987.45e-9
 meas tran sp8 find v(xcore.xra.sp) at=987.45e-9
@@ -119,7 +137,9 @@ meas tran sn8 find v(xcore.xra.sn) at=987.45e-9
 meas tran op9 find v(xcore.op) at=1087.45e-9
 meas tran on9 find v(xcore.on) at=1087.45e-9
 meas tran vr9 find v(vr) at=1087.45e-9
-meas tran xd9 find v(xcore.xp, xcore.xn) at=1087.45e-9
+meas tran xp9 find v(xcore.xp) at=1087.45e-9
+meas tran xn9 find v(xcore.xn) at=1087.45e-9
+let xd9 = xp9 - xn9
 meas tran rt9 find v(xcore.xra.rtop) at=1087.45e-9
 meas tran rb9 find v(xcore.xra.rbot) at=1087.45e-9
 meas tran sp9 find v(xcore.xra.sp) at=1087.45e-9
@@ -127,7 +147,9 @@ meas tran sn9 find v(xcore.xra.sn) at=1087.45e-9
 meas tran op10 find v(xcore.op) at=1187.45e-9
 meas tran on10 find v(xcore.on) at=1187.45e-9
 meas tran vr10 find v(vr) at=1187.45e-9
-meas tran xd10 find v(xcore.xp, xcore.xn) at=1187.45e-9
+meas tran xp10 find v(xcore.xp) at=1187.45e-9
+meas tran xn10 find v(xcore.xn) at=1187.45e-9
+let xd10 = xp10 - xn10
 meas tran rt10 find v(xcore.xra.rtop) at=1187.45e-9
 meas tran rb10 find v(xcore.xra.rbot) at=1187.45e-9
 meas tran sp10 find v(xcore.xra.sp) at=1187.45e-9
@@ -135,7 +157,9 @@ meas tran sn10 find v(xcore.xra.sn) at=1187.45e-9
 meas tran op11 find v(xcore.op) at=1287.45e-9
 meas tran on11 find v(xcore.on) at=1287.45e-9
 meas tran vr11 find v(vr) at=1287.45e-9
-meas tran xd11 find v(xcore.xp, xcore.xn) at=1287.45e-9
+meas tran xp11 find v(xcore.xp) at=1287.45e-9
+meas tran xn11 find v(xcore.xn) at=1287.45e-9
+let xd11 = xp11 - xn11
 meas tran rt11 find v(xcore.xra.rtop) at=1287.45e-9
 meas tran rb11 find v(xcore.xra.rbot) at=1287.45e-9
 meas tran sp11 find v(xcore.xra.sp) at=1287.45e-9
@@ -143,7 +167,9 @@ meas tran sn11 find v(xcore.xra.sn) at=1287.45e-9
 meas tran op12 find v(xcore.op) at=1387.45e-9
 meas tran on12 find v(xcore.on) at=1387.45e-9
 meas tran vr12 find v(vr) at=1387.45e-9
-meas tran xd12 find v(xcore.xp, xcore.xn) at=1387.45e-9
+meas tran xp12 find v(xcore.xp) at=1387.45e-9
+meas tran xn12 find v(xcore.xn) at=1387.45e-9
+let xd12 = xp12 - xn12
 meas tran rt12 find v(xcore.xra.rtop) at=1387.45e-9
 meas tran rb12 find v(xcore.xra.rbot) at=1387.45e-9
 meas tran sp12 find v(xcore.xra.sp) at=1387.45e-9
@@ -151,7 +177,9 @@ meas tran sn12 find v(xcore.xra.sn) at=1387.45e-9
 meas tran op13 find v(xcore.op) at=1487.45e-9
 meas tran on13 find v(xcore.on) at=1487.45e-9
 meas tran vr13 find v(vr) at=1487.45e-9
-meas tran xd13 find v(xcore.xp, xcore.xn) at=1487.45e-9
+meas tran xp13 find v(xcore.xp) at=1487.45e-9
+meas tran xn13 find v(xcore.xn) at=1487.45e-9
+let xd13 = xp13 - xn13
 meas tran rt13 find v(xcore.xra.rtop) at=1487.45e-9
 meas tran rb13 find v(xcore.xra.rbot) at=1487.45e-9
 meas tran sp13 find v(xcore.xra.sp) at=1487.45e-9
@@ -159,7 +187,9 @@ meas tran sn13 find v(xcore.xra.sn) at=1487.45e-9
 meas tran op14 find v(xcore.op) at=1587.45e-9
 meas tran on14 find v(xcore.on) at=1587.45e-9
 meas tran vr14 find v(vr) at=1587.45e-9
-meas tran xd14 find v(xcore.xp, xcore.xn) at=1587.45e-9
+meas tran xp14 find v(xcore.xp) at=1587.45e-9
+meas tran xn14 find v(xcore.xn) at=1587.45e-9
+let xd14 = xp14 - xn14
 meas tran rt14 find v(xcore.xra.rtop) at=1587.45e-9
 meas tran rb14 find v(xcore.xra.rbot) at=1587.45e-9
 meas tran sp14 find v(xcore.xra.sp) at=1587.45e-9
@@ -167,7 +197,9 @@ meas tran sn14 find v(xcore.xra.sn) at=1587.45e-9
 meas tran op15 find v(xcore.op) at=1687.45e-9
 meas tran on15 find v(xcore.on) at=1687.45e-9
 meas tran vr15 find v(vr) at=1687.45e-9
-meas tran xd15 find v(xcore.xp, xcore.xn) at=1687.45e-9
+meas tran xp15 find v(xcore.xp) at=1687.45e-9
+meas tran xn15 find v(xcore.xn) at=1687.45e-9
+let xd15 = xp15 - xn15
 meas tran rt15 find v(xcore.xra.rtop) at=1687.45e-9
 meas tran rb15 find v(xcore.xra.rbot) at=1687.45e-9
 meas tran sp15 find v(xcore.xra.sp) at=1687.45e-9
@@ -175,7 +207,9 @@ meas tran sn15 find v(xcore.xra.sn) at=1687.45e-9
 meas tran op16 find v(xcore.op) at=1787.45e-9
 meas tran on16 find v(xcore.on) at=1787.45e-9
 meas tran vr16 find v(vr) at=1787.45e-9
-meas tran xd16 find v(xcore.xp, xcore.xn) at=1787.45e-9
+meas tran xp16 find v(xcore.xp) at=1787.45e-9
+meas tran xn16 find v(xcore.xn) at=1787.45e-9
+let xd16 = xp16 - xn16
 meas tran rt16 find v(xcore.xra.rtop) at=1787.45e-9
 meas tran rb16 find v(xcore.xra.rbot) at=1787.45e-9
 meas tran sp16 find v(xcore.xra.sp) at=1787.45e-9
