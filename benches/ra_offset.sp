@@ -189,6 +189,7 @@ meas tran bn2 find v(on) at=286.25e-9
 let dend = (ap1 - an1) - (bp1 - bn1)
 let dmid = (ap2 - an2) - (bp2 - bn2)
 let rs = (dend - dmid) / dend
+let rs = max(min(rs, 0.99), 0.01)
 let xs = 2 * ln((1 - rs) / rs)
 echo "gain = $&gain"
 echo "offset_mv = $&os"
