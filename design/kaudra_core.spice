@@ -6,10 +6,9 @@
 * and stage 2 codes D2 = r / 9.375 mV + 8 for a residue r.
 
 * levels and their buffers
-* kaudra_vcm stands in for the reference levels until kaudra_bias gives
-* vrref and vctref. The boosters of the switches that pass VCM and VR lift
-* from vbl, so their charge stays off the buffered levels.
-Xvcm vrefp vrefn vdda vctref vrref vbl vss kaudra_vcm
+* the boosters of the switches that pass VCM and VR lift from vbl, so their
+* charge stays off the buffered levels
+Xvcm vrefp vrefn vdda vctdiv vrdiv vbl vss kaudra_vcm
 Xref vrref vctref rst_n vr vcm vdda vss kaudra_refbuf
 
 * stage 1
@@ -21,9 +20,10 @@ Xdac1 xp xn vinp vinn bst1p bst1n vrefp vrefn vcm bstcm sample1 tp1 d13 d12 d11 
 Xcmp1 xn xp clk_c1 cmp1 cmp1b rdy1 vdda vss kaudra_comparator
 
 * residue amplifier and its bias
-Xbias vdda vbn vbp vss kaudra_bias
+Xbias vdda vbn vbp vbc vbpc vctref vrref vss kaudra_bias
 Xbsra vbl bstra ra_rst vdda vss kaudra_bootstrap
-Xra xp xn op on vr ra_rst ra_amp bstra vbn vbp vdda vss kaudra_resamp
+Xrat ra_amp ra_rst ampd ampb ampc rstb vdda vss kaudra_ratiming
+Xra xp xn op on vr ra_rst rstb ampd ampb ampc bstra vbn vbp vbc vbpc vdda vss kaudra_resamp
 
 * stage 2
 Xbs2p op bst2p sampd2 vdda vss kaudra_bootstrap
