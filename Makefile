@@ -6,7 +6,7 @@ SHELL := /bin/bash
 BUILD := build
 PYTEST ?= /usr/bin/python3 -m pytest
 
-.PHONY: all build adc check test signoff pending clean
+.PHONY: all build adc check test signoff pending clean layout
 
 all: build
 
@@ -16,6 +16,14 @@ build: $(BUILD)/kaudra_ctrl.vvp
 $(BUILD)/kaudra_ctrl.vvp: rtl/kaudra_ctrl.sv rtl/kaudra_ctrl_cosim.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ rtl/kaudra_ctrl_cosim.sv rtl/kaudra_ctrl.sv
+
+# The residue amplifier's layout, drawn by Magic from the kit's generators.
+layout: $(BUILD)/layout/kaudra_resamp.gds
+
+$(BUILD)/layout/kaudra_resamp.gds: layout/kaudra_resamp.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/kaudra_resamp.tcl > $(BUILD)/layout.log 2>&1 || { tail -20 $(BUILD)/layout.log; exit 1; }
+	@test -s $@
 
 # The whole converter at typical on the eight DC points, over-range and recovery.
 adc: build
