@@ -21,8 +21,9 @@ $(BUILD)/kaudra_ctrl.vvp: rtl/kaudra_ctrl.sv rtl/kaudra_ctrl_cosim.sv
 layout: $(BUILD)/layout/kaudra_resamp.gds
 
 $(BUILD)/layout/kaudra_resamp.gds: layout/kaudra_resamp.tcl
+	mkdir -p $(BUILD)
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-	  layout/kaudra_resamp.tcl > $(BUILD)/layout.log 2>&1 || { tail -20 $(BUILD)/layout.log; exit 1; }
+	  layout/kaudra_resamp.tcl < /dev/null > $(BUILD)/layout.log 2>&1 || { tail -20 $(BUILD)/layout.log; exit 1; }
 	@test -s $@
 
 # The whole converter at typical on the eight DC points, over-range and recovery.

@@ -7,15 +7,21 @@ set ports {inp inn outp outn vr rst rstb ampd ampb ampc bst vbn vbp vbc vbpc vdd
 # Pieces with the same terminals are fingers of one schematic device, which
 # the match merges.
 set pieces {
-  CR1   pfet 10 10   5 rtop rbot rtop rtop
-  CR2   pfet 10 10   5 rtop rbot rtop rtop
-  CR3   pfet 10 10   5 rtop rbot rtop rtop
-  CR4   pfet 10 10   5 rtop rbot rtop rtop
-  CR5   pfet 10 10   5 rtop rbot rtop rtop
-  CR6   pfet 10 10   5 rtop rbot rtop rtop
-  CR7   pfet 10 10   5 rtop rbot rtop rtop
-  CR8   pfet 10 10   5 rtop rbot rtop rtop
-  CR9   pfet 10 10   5 rtop rbot rtop rtop
+  CR1   pfet 10 10   3 rtop rbot rtop rtop
+  CR2   pfet 10 10   3 rtop rbot rtop rtop
+  CR3   pfet 10 10   3 rtop rbot rtop rtop
+  CR4   pfet 10 10   3 rtop rbot rtop rtop
+  CR5   pfet 10 10   3 rtop rbot rtop rtop
+  CR6   pfet 10 10   3 rtop rbot rtop rtop
+  CR7   pfet 10 10   3 rtop rbot rtop rtop
+  CR8   pfet 10 10   3 rtop rbot rtop rtop
+  CR9   pfet 10 10   3 rtop rbot rtop rtop
+  CR10  pfet 10 10   3 rtop rbot rtop rtop
+  CR11  pfet 10 10   3 rtop rbot rtop rtop
+  CR12  pfet 10 10   3 rtop rbot rtop rtop
+  CR13  pfet 10 10   3 rtop rbot rtop rtop
+  CR14  pfet 10 10   3 rtop rbot rtop rtop
+  CR15  pfet 10 10   3 rtop rbot rtop rtop
   MLp   pfet 8  1.5  9 ldp  vbp  rtop rtop
   MSLp1 pfet 8  0.15 1 qp   ampb ldp  rtop
   MSLp2 pfet 8  0.15 1 qp   ampb ldp  rtop
@@ -37,7 +43,9 @@ set pieces {
   MDn2  nfet 8  0.15 1 cn   ampd dn   vss
   DA1   nfet 8  0.5  1 sp   sp   sp   sp
   A1    nfet 8  0.5  2 dp   inp  sp   sp
+  DB1   nfet 8  0.5  1 sn   sn   sn   sn
   B1    nfet 8  0.5  4 dn   inn  sn   sn
+  DB2   nfet 8  0.5  1 sn   sn   sn   sn
   A2    nfet 8  0.5  2 dp   inp  sp   sp
   DA2   nfet 8  0.5  1 sp   sp   sp   sp
   MRSp  nfet 1  0.15 1 sp   rst  vss  vss
@@ -53,11 +61,13 @@ set rows {
   {CR1 CR2 CR3}
   {CR4 CR5 CR6}
   {CR7 CR8 CR9}
+  {CR10 CR11 CR12}
+  {CR13 CR14 CR15}
   {MLp MSLp1 MSLp2 MSLp3 MRT MSLn1 MSLn2 MSLn3 MLn}
   {MPCp MPCn}
   {MRDp MCp MCn MRDn}
   {MDp1 MDp2 MDn1 MDn2}
-  {{DA1 A1} {B1} {A2 DA2}}
+  {{DA1 A1} {DB1 B1 DB2} {A2 DA2}}
   {MRSp MTp MRB MTn MRSn}
 }
 
@@ -174,9 +184,9 @@ select clear
 
 # terminals: net x y and the layer that reaches the track (m1 or m4)
 set terminals {}
-proc place {name def x y} {
+proc place {name def x y {orientation 0}} {
   box values $x $y $x $y
-  getcell $def child 0 0
+  getcell $def $orientation child 0 0
   identify $name
 }
 
@@ -317,28 +327,31 @@ set array_channel [llength $channels]
 lappend channels [list $y $array_nets]
 set top [expr {$y - $halo}]
 set count [dict map {k v} $unit_kinds {lindex $v 2}]
-set x0 [expr {-([llength $columns] * $column_pitch) / 2 - $mx1}]
+set x0 [expr {-([llength $columns] * $column_pitch + 2 * $bx2 + 70 - $column_pitch) / 2 - $mx1}]
 set c 0
 foreach kind $columns {
   lassign [dict get $unit_kinds $kind] t b
   set x [expr {$x0 + $c * $column_pitch}]
-  set y1 [expr {$top - ($unit_rows + 2) * $row_pitch}]
+  # the right half is mirrored, bottom-plate lines on the outer side
+  set m [expr {2 * $c < [llength $columns] ? 1 : -1}]
+  if {$m < 0} { set x [expr {$x + 2 * $bx2 + 70 - $column_pitch}] }
+  set bottom [expr {$top - ($unit_rows + 2) * $row_pitch + $my2}]
   for {set r 0} {$r < $unit_rows + 2} {incr r} {
     set y [expr {$top - $my2 - $r * $row_pitch}]
-    place U${c}_$r $unit $x $y
+    place U${c}_$r $unit $x $y [expr {$m > 0 ? 0 : "h"}]
     set active [expr {$r > 0 && $r <= $unit_rows && [dict get $count $kind] > 0}]
     if {$active} {
       dict incr count $kind -1
-      rect m4 [expr {$x + $sx2 - 10}] [expr {$y - 60}] [expr {$x + $bx1 + 10}] [expr {$y + 60}]
+      rect m4 [expr {$x + $m * ($sx2 - 10)}] [expr {$y - 60}] [expr {$x + $m * ($bx1 + 10)}] [expr {$y + 60}]
     } else {
-      rect m4 [expr {$x + $px2 - 10}] [expr {$y - 60}] [expr {$x + $sx1 + 10}] [expr {$y + 60}]
+      rect m4 [expr {$x + $m * ($px2 - 10)}] [expr {$y - 60}] [expr {$x + $m * ($sx1 + 10)}] [expr {$y + 60}]
     }
   }
-  rect m4 [expr {$x + $px1}] [expr {$top - ($unit_rows + 2) * $row_pitch + $my2}] [expr {$x + $px2}] $top
-  lappend terminals [list $t [expr {$x + ($px1 + $px2) / 2}] $top m4 $array_channel]
+  rect m4 [expr {$x + $m * $px1}] $bottom [expr {$x + $m * $px2}] $top
+  lappend terminals [list $t [expr {$x + $m * ($px1 + $px2) / 2}] $top m4 $array_channel]
   if {$t ne $b} {
-    rect m4 [expr {$x + $bx1}] [expr {$top - ($unit_rows + 2) * $row_pitch + $my2}] [expr {$x + $bx2}] $top
-    lappend terminals [list $b [expr {$x + ($bx1 + $bx2) / 2}] $top m4 $array_channel]
+    rect m4 [expr {$x + $m * $bx1}] $bottom [expr {$x + $m * $bx2}] $top
+    lappend terminals [list $b [expr {$x + $m * ($bx1 + $bx2) / 2}] $top m4 $array_channel]
   }
   incr c
 }
@@ -388,12 +401,12 @@ foreach channel $channels {
 }
 
 # trunks and port labels
-set ytop [expr {$pitch}]
 foreach net $nets {
   set tx [dict get $trunk $net]
   set ys [lsort -integer [dict get $span $net]]
-  rect m3 [expr {$tx - $half}] [expr {[lindex $ys 0] - $half}] [expr {$tx + $half}] [expr {$ytop + $wire}]
-  box values [expr {$tx - $half}] $ytop [expr {$tx + $half}] [expr {$ytop + $wire}]
+  set ytop [expr {max([lindex $ys end], [lindex $ys 0] + [u 2.0])}]
+  rect m3 [expr {$tx - $half}] [expr {[lindex $ys 0] - $half}] [expr {$tx + $half}] [expr {$ytop + $half}]
+  box values [expr {$tx - $half}] [expr {$ytop - $half}] [expr {$tx + $half}] [expr {$ytop + $half}]
   label $net c metal3
   set index [lsearch -exact $ports $net]
   if {$index >= 0} { port make [expr {$index + 1}] }
