@@ -44,7 +44,8 @@ set pieces {
   DA1   nfet 8  0.5  1 sp   sp   sp   sp
   A1    nfet 8  0.5  2 dp   inp  sp   sp
   DB1   nfet 8  0.5  1 sn   sn   sn   sn
-  B1    nfet 8  0.5  4 dn   inn  sn   sn
+  B1    nfet 8  0.5  2 dn   inn  sn   sn
+  B2    nfet 8  0.5  2 dn   inn  sn   sn
   DB2   nfet 8  0.5  1 sn   sn   sn   sn
   A2    nfet 8  0.5  2 dp   inp  sp   sp
   DA2   nfet 8  0.5  1 sp   sp   sp   sp
@@ -56,7 +57,8 @@ set pieces {
 }
 
 # rows from the top, each mirrored about the pair's axis; the pair row is a
-# list of isolated p-wells inside one deep n-well
+# list of isolated p-wells inside one deep n-well, all of one width so that
+# both sources see the same well capacitance
 set rows {
   {CR1 CR2 CR3}
   {CR4 CR5 CR6}
@@ -67,7 +69,7 @@ set rows {
   {MPCp MPCn}
   {MRDp MCp MCn MRDn}
   {MDp1 MDp2 MDn1 MDn2}
-  {{DA1 A1} {DB1 B1 DB2} {A2 DA2}}
+  {{DA1 A1} {DB1 B1} {B2 DB2} {A2 DA2}}
   {MRSp MTp MRB MTn MRSn}
 }
 
@@ -286,8 +288,8 @@ foreach row $rows {
 
   # deep n-well around the pair, with n-well walls between the sides' p-wells
   if {$well} {
-    set x1 [expr {[lindex $wells 0 0] - [u 2.0]}]
-    set x2 [expr {[lindex $wells end 1] + [u 2.0]}]
+    set x1 [expr {[lindex $wells 0 0] - [u 1.73]}]
+    set x2 [expr {[lindex $wells end 1] + [u 1.73]}]
     set y1 [expr {$bottom - [u 2.0]}]
     set y2 [expr {$bottom + $height + [u 2.0]}]
     box values $x1 $y1 $x2 $y2
