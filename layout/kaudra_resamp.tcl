@@ -1,5 +1,4 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/kaudra_resamp.tcl
-# Writes build/layout/kaudra_resamp.gds from the project's root.
 
 set ports {inp inn outp outn vr rst rstb ampd ampb ampc bst vbn vbp vbc vbpc vdda vss}
 
@@ -100,7 +99,7 @@ proc rect {layer x1 y1 x2 y2} {
 
 # merged bounding boxes of one layer's rectangles in a .mag file
 proc shapes {file layer} {
-  set scale 1
+  set scale 2
   set rects {}
   set in 0
   set f [open $file]
@@ -184,7 +183,7 @@ for {set i 0} {$i < [dict size $cells]} {incr i} {
 }
 select clear
 
-# terminals: net x y and the layer that reaches the track (m1 or m4)
+# terminals: net, x, y, layer of the stub (m1 or m4), channel
 set terminals {}
 proc place {name def x y {orientation 0}} {
   box values $x $y $x $y
@@ -241,32 +240,48 @@ proc nets_of {row which} {
     lassign [lrange $pieces $i [expr {$i + 8}]] - type w l nf d g s b
     if {$which eq "gate"} { lappend nets $g } else { lappend nets $d $s $b }
   }
-  return [lsort -unique $nets]
+  return [mirrored [lsort -unique $nets]]
+}
+
+# p-side tracks first, shared ones in the middle between empty tracks, n-side
+# ones in mirror order, so that both sides' nets have the same neighbours
+proc mirrored {nets} {
+  set sides {}
+  set shared {}
+  foreach net $nets {
+    if {[regexp {^(.*)p$} $net -> stem] && "${stem}n" in $nets} {
+      lappend sides $stem
+    } elseif {![regexp {^(.*)n$} $net -> stem] || "${stem}p" ni $nets} {
+      lappend shared $net
+    }
+  }
+  if {[llength $sides] == 0} { return $shared }
+  set middle [expr {[llength $shared] ? [concat - $shared -] : "-"}]
+  return [concat [lmap stem $sides {string cat $stem p}] $middle [lreverse [lmap stem $sides {string cat $stem n}]]]
 }
 
 foreach row $rows {
   set gates [nets_of $row gate]
   set lower [nets_of $row diffusion]
   set well [expr {[llength [lindex $row 0]] > 1}]
-  if {$well} { lappend lower vdda ; set lower [lsort -unique $lower] }
-  set top $y
+  if {$well} { set lower [mirrored [lsort -unique [concat $lower vdda]]] }
   set y [expr {$y - $halo - [llength $gates] * $pitch - $halo}]
   set gate_channel [llength $channels]
   set lower_channel [expr {$gate_channel + 1}]
   lappend channels [list $y $gates]
 
   # widths and height of the row
+  set separation [expr {$well ? [u 2.4] : $gap}]
   set height 0
-  set width 0
+  set width [expr {-$separation}]
   foreach group $row {
+    set width [expr {$width + $separation - $gap}]
     foreach name $group {
       lassign [size $name] w h
       set height [expr {max($height, $h)}]
       set width [expr {$width + $w + $gap}]
     }
-    if {$well} { set width [expr {$width + [u 2.4]}] }
   }
-  set width [expr {$width - $gap}]
   if {$well} { set y [expr {$y - [u 2.0]}] }
   set bottom [expr {$y - $height}]
 
@@ -280,10 +295,8 @@ foreach row $rows {
       mos_terminals $name [expr {$x - $x1}] [expr {$bottom - $y1}]
       set x [expr {$x + $w + $gap}]
     }
-    if {$well} {
-      lappend wells [list $start [expr {$x - $gap}]]
-      set x [expr {$x + [u 2.4]}]
-    }
+    lappend wells [list $start [expr {$x - $gap}]]
+    set x [expr {$x - $gap + $separation}]
   }
 
   # deep n-well around the pair, with n-well walls between the sides' p-wells
@@ -312,8 +325,7 @@ foreach row $rows {
   set y [expr {$y - [llength $lower] * $pitch - $halo}]
 }
 
-# capacitor array: column lines on metal 4, top plates over the contacts,
-# bottom plates beside the units
+# capacitor array: column lines on metal 4 over the units' contacts
 set geo [dict get $geometry $unit]
 lassign [lindex [dict get $geo m3] 0] mx1 my1 mx2 my2
 lassign [dict get $geo m4] pad stub
@@ -323,7 +335,7 @@ set bx1 [expr {$sx2 + 70}]
 set bx2 [expr {$bx1 + 180}]
 set column_pitch [expr {$bx2 + 70 - $px1}]
 set row_pitch [expr {$my2 - $my1 + [u 1.2]}]
-set array_nets [lsort -unique [concat {*}[lmap {k v} $unit_kinds {lrange $v 0 1}]]]
+set array_nets [mirrored [lsort -unique [concat {*}[lmap {k v} $unit_kinds {lrange $v 0 1}]]]]
 set y [expr {$y - $halo - [llength $array_nets] * $pitch}]
 set array_channel [llength $channels]
 lappend channels [list $y $array_nets]
@@ -338,21 +350,28 @@ foreach kind $columns {
   set m [expr {2 * $c < [llength $columns] ? 1 : -1}]
   if {$m < 0} { set x [expr {$x + 2 * $bx2 + 70 - $column_pitch}] }
   set bottom [expr {$top - ($unit_rows + 2) * $row_pitch + $my2}]
+  set lowest 0
   for {set r 0} {$r < $unit_rows + 2} {incr r} {
     set y [expr {$top - $my2 - $r * $row_pitch}]
     place U${c}_$r $unit $x $y [expr {$m > 0 ? 0 : "h"}]
-    set active [expr {$r > 0 && $r <= $unit_rows && [dict get $count $kind] > 0}]
-    if {$active} {
+    if {$r > 0 && $r <= $unit_rows && [dict get $count $kind] > 0} {
       dict incr count $kind -1
-      rect m4 [expr {$x + $m * ($sx2 - 10)}] [expr {$y - 60}] [expr {$x + $m * ($bx1 + 10)}] [expr {$y + 60}]
+      set lowest $y
     } else {
       rect m4 [expr {$x + $m * ($px2 - 10)}] [expr {$y - 60}] [expr {$x + $m * ($sx1 + 10)}] [expr {$y + 60}]
     }
   }
-  rect m4 [expr {$x + $m * $px1}] $bottom [expr {$x + $m * $px2}] $top
-  lappend terminals [list $t [expr {$x + $m * ($px1 + $px2) / 2}] $top m4 $array_channel]
-  if {$t ne $b} {
-    rect m4 [expr {$x + $m * $bx1}] $bottom [expr {$x + $m * $bx2}] $top
+  set middle [expr {($px1 + $px2) / 2}]
+  rect m4 [expr {$x + $m * ($middle - 50)}] $bottom [expr {$x + $m * ($middle + 50)}] $top
+  lappend terminals [list $t [expr {$x + $m * $middle}] $top m4 $array_channel]
+
+  # bottom plates: a line over the units' own contacts, which steps beside
+  # the top dummy row on its way out
+  if {$t ne $b && $lowest != 0} {
+    set first [expr {$top - $my2 - $row_pitch}]
+    rect m4 [expr {$x + $m * $sx1}] [expr {$lowest + $sy1}] [expr {$x + $m * $sx2}] [expr {$first + $sy2}]
+    rect m4 [expr {$x + $m * $sx1}] [expr {$first + $sy2 - 60}] [expr {$x + $m * $bx2}] [expr {$first + $my2 + 100}]
+    rect m4 [expr {$x + $m * $bx1}] [expr {$first + $my2}] [expr {$x + $m * $bx2}] $top
     lappend terminals [list $b [expr {$x + $m * ($bx1 + $bx2) / 2}] $top m4 $array_channel]
   }
   incr c
@@ -378,6 +397,7 @@ foreach channel $channels {
   foreach net $list {
     set ty [expr {$base + $k * $pitch + $pitch / 2}]
     incr k
+    if {$net eq "-"} continue
     set reach [dict get $trunk $net]
     foreach t $terminals {
       lassign $t tnet tx tyy layer index
