@@ -2,7 +2,7 @@ SHELL := /bin/bash
 BUILD := build
 PYTEST ?= /usr/bin/python3 -m pytest
 
-.PHONY: all build adc check test signoff pending clean
+.PHONY: all build adc check test signoff pending clean layout
 
 all: build
 
@@ -12,6 +12,15 @@ build: $(BUILD)/kaudra_ctrl.vvp
 $(BUILD)/kaudra_ctrl.vvp: rtl/kaudra_ctrl.sv rtl/kaudra_ctrl_cosim.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ rtl/kaudra_ctrl_cosim.sv rtl/kaudra_ctrl.sv
+
+# residue amplifier layout, drawn by magic from the kit's generators
+layout: $(BUILD)/layout/kaudra_resamp.gds
+
+$(BUILD)/layout/kaudra_resamp.gds: layout/kaudra_resamp.tcl
+	mkdir -p $(BUILD)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/kaudra_resamp.tcl < /dev/null > $(BUILD)/layout.log 2>&1 || { tail -20 $(BUILD)/layout.log; exit 1; }
+	@test -s $@
 
 # whole converter at typical
 adc: build
@@ -24,7 +33,7 @@ test: build
 	$(PYTEST) -q tests
 
 # sign-off of every configuration
-signoff: build
+signoff: build layout
 	@rc=0; for cfg in signoff/*.toml; do \
 	  case $$cfg in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$cfg"; \
