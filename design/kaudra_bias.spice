@@ -63,7 +63,7 @@ XRR2 vrref vss vss sky130_fd_pr__res_high_po_0p35 l={rr2}
 
 * decoupling
 XCN vss vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCP vdda vbp vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=10 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCP vss vbp vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCC vss vbc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCPC vdda vbpc vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=10 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCPC vss vbpc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends kaudra_bias

@@ -21,23 +21,23 @@ attenuation (about 0.93 from its top-plate parasitics).
 | 6 | Second topology: per-side floating islands, folded PMOS cascode with NMOS sink, lvt pair 60/0.35 (bias and VR cells for it not written; ideal bias) | block bench (not kept) | 7.41 / 7.52 / - (ff_hot 1.62 V: 6.96); linear range +-100 mV at tt; offset sigma 2.12 mV; supply step 0.36 LSB | not adopted: misses gain at ff_hot and the supply row, and needs cells that were not built; its source was in a scratch folder that no longer exists |
 | 7 | Folded output on one island: NMOS pair into fold nodes fed by PMOS current sources, PMOS cascodes to the outputs, NMOS sinks (bias cell with L = 2 tails); a PMOS input pair was rejected first, since its sources would need ~1.9 V (pfet_01v8 |Vth| 0.98 V at tt) and an lvt pair leaves the tails no headroom at ss_cold | `signoff sim` ra_gain at tt on a variant configuration, 2026-12-23 | best version 2.71 / 2.51 / 2.25 (earlier ones 1.92 / 2.31 / 2.81) | not adopted: the fold nodes' reset charge lands in the outputs' common mode (+0.45 V), and the sampled fold-source gates are kicked into 1.5 times their current |
 
-The design as it stands, in the whole `signoff run signoff/kaudra.toml` of CI
-on a clean clone (2026-12-23): gain 5.38 / 5.98 / 6.25 at tt, 6.17 / 6.68 /
-6.91 at ss_cold, 4.29 / 5.07 / 5.48 at ff_hot (VDDA 1.62 / 1.8 / 1.98 V). It
-differs from attempt 2 in that the benches now start from set levels of the
-core's floating nodes and the CDACs' input and bus switches sit in switched
-wells.
+| 8 | Redesign, first form: cascode gates switched between their bias and the rails, sources reset to VSS, tails behind a series switch | block bench ra_block with inner probes, tt | gain 6.05, x 2.3 | not adopted: the switched cascode gates drew more average charge than the 1 uA bias branches give, so vbc fell and the pair went into triode |
+| 9 | Tail gate sampled against rbot | same, tt | gain 11, no settling | not adopted: rbot climbed to 0.16 V, the tails went into triode and made a resistive path across CS |
+| 10 | Tail and load replicas as ten series fingers; fixed cascode gates with drain and load switches | same, tt | settled (x 4.6), output common mode 0.41 V below VR | not adopted as is |
+| 11 | Sources reset to VR so that the pair is off in reset | same, tt | amplification delayed by 3 ns | reverted |
+| 12 | Four compensation units on the cascode sources; loads switched at their drains; CS 170, then 178 units | same, tt 1.8 V, ss_cold 1.62 V, ff_hot 1.62 V | block gain 7.68 / 7.55 / 7.56 (CS 170), 7.97 / 7.81 / 7.79 (CS 178) | adopted (design/kaudra_resamp.spice) |
+| 13 | Attempt 12 in the whole core, with the reference buffers and the reset state | `signoff sim signoff/kaudra.toml ra_gain` at the nine points, 2026-12-23 | gain 5.25 to 7.39, gain_nominal 5.69 to 8.09 (within 6% only at ss_cold 1.62, 1.8 and 1.98 V) | short: the whole core reads 5 to 27% below the block bench; not traced |
 
-Analysis of the limit (from attempt 2's waveforms, read at each frame): the output
-must swing +-0.6 V on each side around VR (+-1.2 V differential for +-150 mV
-of residue at a gain of 8). The falling output leaves the linear region near
-Vg - Vth of the pair device with the higher gate, about 0.5 V with the stage-1
-top plates at VCM; the rising output stops near 1.52 V at 1.8 V (the load's
-headroom under the reservoir's droop), and near 1.37 V at 1.62 V. The window
-is about 1.0 V at 1.8 V, so the slope over +-150 mV is compressed whatever the
-centre gain (7.1 at tt, 1.8 V, including the CDAC's attenuation). The next
-attempt must widen the window (an input pair whose limit lies on the other
-rail, or a lower input common mode).
+The reservoir charged above VDDA (rbot driven below VSS while rtop is held)
+has not been simulated, so neither its gain nor its power is measured. It is
+the lever that the window analysis below leaves for the +-150 mV slope at
+1.62 V, and it stays the next attempt.
+
+Window analysis of the redesign (attempt 13's runs): at 1.62 V the outputs
+span about 0.52 V (the pair's drain level plus the NMOS cascode's saturation
+voltage) to 1.28 to 1.36 V (rtop less the load, its switch and the PMOS
+cascode), about 0.8 V. That is +-100 mV of residue at a gain of 8, where the
++-150 mV slope needs 1.2 V of output swing.
 
 ## Row supply_step (0.25 LSB)
 

@@ -123,7 +123,66 @@ the operating point although its pull-down was on, and the floating top
 plates, whose junctions sit in that well, followed it; a model that lets a
 well reached only through a switch float up is suspected, not shown. Fix
 (a workaround): those wells stay on VSS; the stage-1 top-plate switch keeps
-21.9% (pending), the stage-2 one 19.4%.
+21.9% (pending), the stage-2 one 19.4%. A second try gave the stage-1
+top-plate switches a well of their own with a drive from their own clock tp;
+the switch was flat (1.4% at ss_cold), but adc_dc at tt stopped at 131 ns
+with "timestep too small", and at its operating point the well again sat at
+1.95 V with its pull-down on.
+
+## Reference buffers (kaudra_refbuf) and reset state
+
+**Power-up took 2.5 us.** Symptom: with the supply ramped at 0, VR and VCM
+reached 1 mV of their levels only after 2.5 us (refbuf_stab, tt). Cause: the
+0.5 uA bias charged about 1.9 pF of mirror gates and decoupling before the
+buffers could drive. Fix: smaller mirror units (W 0.5, L 2) and a precharge
+of the bias (twenty times its current) while rst_n is low.
+
+**Level in reset 7 mV above the level after it.** Symptom: VR settled to
+0.942 V in reset and drifted to 0.936 V over 1 us after the release (tt).
+Cause: the first stage's mirror and its output diode had different lengths,
+so their Vsg differed at the precharge current. Fix: both at L = 0.5 um, with
+widths in the ratio of their currents.
+
+**VR kicked by 15 mV at the release.** Symptom: VR rose 15 mV within 20 ns of
+rst_n rising and took 0.5 us to return (refbuf_stab, tt). Cause: the bias fell
+twentyfold in about 5 ns, and the tail nodes coupled through the pair's Cgs
+into the high-impedance reference input. Fix: the precharge device's gate
+rises through an RC of about 1 us, and the reference input keeps a small
+capacitor (2.5 mV step left at tt).
+
+**VR fell 13 mV after the wake-up.** Symptom: over the residue sweep VR fell
+from 0.942 to 0.931 V in the first six frames, then stayed within 1.5 mV
+(tt). Cause: the amplifier's reset draws about 2.5 uA from VR once
+conversions run, against the buffer's output resistance. Fix: the VR buffer's
+tail doubled to 2 uA and its decoupling raised to 32 pF.
+
+## Residue amplifier layout (layout/kaudra_resamp.tcl)
+
+**Metal-3 area at the array's via stacks.** Symptom: drc failed (m3.6 in
+KLayout's deck, met3.6 in Magic's rules) at the array's channel. Cause: a
+via2 stacked on a via3 leaves a 0.16 um2 metal-3 island. Fix: a 0.6 x 0.6 um
+metal-3 pad at every stack.
+
+**First extraction far from the schematic.** Symptom: ra_block at tt gave
+gain 7.05 and offset_mv -14.1 on the extracted block, against 7.97 and 0.11
+on the schematic. Cause: every trunk ran to a label row at the top of the
+cell (64 fF on each output), the p-side pair wells held the dummies while
+the n side held none, and every array column had its bottom-plate line on
+the same side. Fix: trunks span only their own tracks, the pair sits in four
+p-wells of one width ([dummy, A A] [dummy, B B] [B B, dummy] [A A, dummy]),
+and the right half of the array is mirrored (gain 8.05, offset_mv 1.30 at tt).
+
+**Compensation nets shorted.** Symptom: lvs failed with cp and cn merged into
+ampc. Cause: the two centre columns put their bottom-plate lines into one
+gap. Fix: the mirrored half moves right by one line and its spacing.
+
+**Gain above the schematic's.** Symptom: ra_block read 8.48 at tt and 8.73 at
+ff_hot on the extraction. Cause: the extraction adds about 180 fF between the
+sources (the units' neighbours and the column lines, 11% of CS); an earlier
+track order had hidden it behind a differential load of each p net beside
+its n net. Fix (partial): narrower top-plate lines and bottom-plate lines over
+the units' own contacts (8.31 at tt, 8.55 at ff_hot). The unit count is not
+yet centred on the extraction (pending, row block_gain).
 
 ## Whole converter (kaudra_core, adc_dc)
 
@@ -150,9 +209,13 @@ sample 29, the whole run before this fix), which then gave no value. Cause:
 at the operating point the control is idle, so the amplifier's outputs,
 sources and reservoir and both arrays' top plates float, and leakage alone
 set them (-0.61 V seen on the outputs); the deck then printed -300 mV from its
-failed measures, a run that signoff voided. Fix: the whole-core benches include
-initial conditions for those nodes at the levels the first reset gives them
-(benches/core_ic.spice); the benches' largest step is 50 ps.
+failed measures, a run that signoff voided. A first fix gave the whole-core benches
+initial conditions for those nodes. The fix that replaced it is a reset
+state: while RST_N is low kaudra_ctrl holds sample1, tp1, ra_rst, samp2 and
+tp2 high, so every floating node sits on VCM or VR through a closed switch,
+and the reference buffers precharge VCM and VR. No bench uses initial
+conditions now (adc_dc prints the floating nodes' level error at the end of
+the reset, 0.02 to 0.37 mV).
 
 **VR droops under the conversions' charge (open).** Symptom: VR fell from
 0.90 to 0.75 V over the 17 frames of ra_gain (tt), and the benches' figures
@@ -163,7 +226,10 @@ c5, the rest through the stage-2 top plates, whose common mode comes back
 about 0.1 V below VR because the outputs' common mode rises about 0.1 V while
 amplifying; a 250 kOhm divider cannot hold that. A divider four times stiffer
 held VR at 0.84 V but bought only 0.1 of gain (record of attempts, attempt 5).
-Fix: open. On the way, a bench trap: bench_ctrl held every stage-2 bit at 0,
+Fix: VR and VCM come from buffers
+(kaudra_refbuf) of 2.5 kOhm output resistance at tt. VR still moves about
+10 mV over the sweep, most of it in the first frames after the reset
+(pending, row vr_drift). On the way, a bench trap: bench_ctrl held every stage-2 bit at 0,
 which drove the top plates 0.3 V below ground each frame; it now holds the
 first trial (d4 = 1).
 
