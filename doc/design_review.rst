@@ -1,38 +1,128 @@
-KAUDRA: cases of the second review of the plan
-==============================================
+KAUDRA design review table
+==========================
 
-The second review read the plan and the specification; it simulated nothing.
-Both of its cases held for the plan as written. They are rows S1 and S2 of
-the project's review table (*KAUDRA review table*), which names the bench that
-answers each and its figure.
+The design review of the plan found R1 to R9, the review after the first cut
+found R10 to R17, and a second review of the plan added S1 and S2. Every one
+is serious. Each row gives the failing case, the fix, the bench or run that
+covers it and its status. "Whole run" is the CI run named in the README's
+results, and figures without a run named come from it.
 
-Case 1: the comparator's reset can clear ``rdy`` before the logic captures it
-------------------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 26 22 20
 
-A comparator fires while its clock (``clk_c1``, ``clk_c2``) is high, and the
-clock returns low on the very CLK edge at which the SAR registers capture
-``cmp`` and ``rdy``. In the plan, the comparator's reset dropped ``rdy`` a few
-hundred picoseconds after that edge. Routed flip-flops behind a clock gate and
-a clock tree capture later than the RTL co-simulation shows, so they could
-read ``rdy = 0`` and take the bit as 0; nothing in the timing constraints
-would have seen the path. The fix in the cell: ``kaudra_comparator`` holds
-``rdy`` and both outputs in latches that close before its StrongARM resets,
-until its next evaluation (``cmp_decide`` prints ``hold_ns``; row
-``cmp_hold``). The logic's flow still has to constrain ``cmp`` and ``rdy``
-from the routed ``clk_c`` edges with that measured hold time; that part comes
-with the flow and stands in the pending list.
-
-Case 2: supply ripple also moves the sampling instant
------------------------------------------------------
-
-The ripple row, as planned, applied the supply only through the amplifier's
-measured sensitivity, from a bench that steps the supply during amplification
-under ideal control. The stage-1 sampling instant, though, is the opening of
-the top-plate switches, reached through VDDD logic, VDDA drivers and a
-booster; supply ripple modulates that delay, and on a near-Nyquist tone the
-timing modulation becomes a voltage error that the row left out. The analog
-part is now measured (``samp_delay`` prints the delay from ``tp1`` to the
-booster's gate falling and its change for +-50 mV on both supplies; row
-``samp_delay_sens``). The logic's share through the routed clock tree, and
-adding the modulation to the model's ripple run, come with the flow and the
-model and stand in the pending list.
+   * - Case
+     - Failing case
+     - Fix
+     - Bench or run
+     - Status
+   * - R1
+     - The amplifier's output window cannot carry the residue range (falling
+       output leaves saturation near 0.48 V at tt)
+     - Own output level VR, mid-window, from a replica of the pair and VDDA;
+       redundancy sum completed
+     - ra_gain prints ``linear_range_mv``, ``out_low_v``, ``out_high_v``
+     - Open: the window is about 0.8 V at 1.62 V (rows gain, gain_nominal pending)
+   * - R2
+     - Switches that pass mid-rail levels are off at ss_cold
+     - Boosted NMOS switches on every signal, VCM and VR path; switched
+       p-wells on the input and bus switches
+     - switch_ron (rows flat_s1in, flat_s1cm, flat_s2bus, flat_s2vr);
+       adc_dc codes 127 and 128 at ss_cold
+     - Met except flat_s1cm at ss_cold (pending after four attempts)
+   * - R3
+     - CS and CL of different MIM shapes move apart over the cap corners
+     - CS is built of the stage-2 unit (2 x 2 um), whole units
+     - Rows gain, gain_nominal at ss_cold and ff_hot; the netlist
+     - Structure met; gain pending
+   * - R4
+     - Four events on the c7 rising edge disturb the stage-2 sample
+     - Only the amplifier's stop and the stage-2 top plates share c7 rising;
+       ordering delays inside the cells
+     - adc_dc point order with full-scale jumps; tests/ctrl_timing_tb.sv
+     - Met
+   * - R5
+     - Gain anchored at tt with no defined current
+     - Constant-gm bias (kaudra_bias) with a resistor whose temperature
+       coefficient ngspice applies; start-up bench
+     - bias (row bias_current), bias_startup (row bias_startup), gain rows at
+       nine points
+     - Bias met; gain pending
+   * - R6
+     - Pair cannot meet settling, Miller loss and offset together
+     - Miller loss inside the ratio; offset on a block bench
+     - Rows offset, block_offset, gain_nominal on one sizing
+     - Offset met; gain pending
+   * - R7
+     - The reset cleared only the outputs, so CS kept charge from the trials
+     - Reset shorts CS and holds both sources at VSS, static during the trials
+     - ra_gain drives four real trials before each amplification; adc_dc
+     - Met (dc_corners)
+   * - R8
+     - No control for stage-2 sampling or the booster's complement
+     - ``samp2`` in kaudra_ctrl; boosters make their own complement
+     - adc_dc at typical
+     - Met
+   * - R9
+     - Logic power at 80 MHz does not fit
+     - Clock gating; logic budget 200 uW
+     - power (row power, from the routed logic's report)
+     - Pending: the routed logic's report comes with the logic's flow
+   * - R10
+     - Gain set by gm and timing, not by the ratio (6.84 / 6.79 / 5.80)
+     - Redesigned amplifier: biased cascodes, fixed-gate tails and loads on
+       the floating reservoir, constant-gm bias, CS centred on the block
+     - ra_gain at nine points (rows gain, gain_nominal); ra_block (row
+       block_gain, extracted)
+     - Open: block within 6% at tt and ss_cold, whole core 5 to 27% lower;
+       pending with its record of attempts
+   * - R11
+     - VR follows the residue history (0.92 to 0.75 V over a sweep)
+     - VR and VCM from buffers (kaudra_refbuf) with a stability bench
+     - ra_order (row gain_order), ra_gain ``vr_drift_mv`` (row vr_drift),
+       refbuf_stab (row buf_pm)
+     - See the rows; vr_drift pending where VR moves 10 mV or more
+   * - R12
+     - A lower gate level or a kicked reservoir moves the window without
+       widening it
+     - VCT from a replica of the pair's Vgs plus the tails' headroom; only a
+       reservoir taller than VDDA widens the window
+     - ra_gain prints ``res_height_v``, ``tail_vds_v`` and the window's edges
+     - Reservoir above VDDA not yet simulated (record of attempts)
+   * - R13
+     - Redundancy sum does not close at ss_cold, 1.62 V
+     - Comparator 1 offset at most 8 mV at 3 sigma
+     - cmp_offset (row cmp_offset, 8 mV)
+     - Met (6.7 mV, 30 samples, tt run of 2026-12-23)
+   * - R14
+     - Input division left out of the gain split
+     - Own share of 1%; printed at nine points
+     - ra_gain ``gate_div``
+     - Printed (0.88 to 0.93); gain pending
+   * - R15
+     - A fault planted in a drawn block's netlist is never simulated
+     - The circuit slip patches the netlist and the layout script together
+     - Fault cs_to_vss of signoff/kaudra_resamp.toml (row block_gain)
+     - Built
+   * - R16
+     - The revised runs double CI time
+     - Order check at tt only, offset on a block bench, reset state instead
+       of settling frames
+     - The whole run's wall and CPU time (README)
+     - See the README
+   * - R17
+     - Slow references and an undefined reset state
+     - Reset state in kaudra_ctrl, buffer precharge, no initial conditions
+     - adc_dc (rows reset_levels, wakeup), refbuf_stab (row buf_precharge)
+     - Met
+   * - S1
+     - The comparator's reset could clear rdy before the routed logic
+       captures it
+     - rdy and the outputs held in latches closed before the StrongARM resets
+     - cmp_decide ``hold_ns`` (row cmp_hold)
+     - Met in the cell; the flow's constraint comes with the logic's flow
+   * - S2
+     - Supply ripple moves the sampling instant
+     - The instant's analog delay measured against the supplies
+     - samp_delay (row samp_delay_sens)
+     - Analog part met; the logic's share and the model's ripple run pending
