@@ -4,7 +4,7 @@ Vrp vrp_s 0 {vrefp}
 Rrp vrp_s vrefp {rref}
 Vrn vrn_s 0 {vrefn}
 Rrn vrn_s vrefn {rref}
-Xlev vrefp vrefn vdda vctref vrref vbl 0 kaudra_vcm
+Xlev vdda lbn lbp lbc lbpc vctref vrref 0 kaudra_bias
 Vrun run 0 {vddd}
 Xbias vbn run vdda 0 kaudra_refbuf_bias
 
@@ -24,7 +24,7 @@ Isc vcs 0 pwl(0 0 1u 0 1.002u 1u 3u 1u 3.002u 0 5u 0 5.002u -1u 7u -1u 7.002u 0)
 Vddp vddp 0 pwl(0 0 10n {vdd})
 Vddq vddq 0 pwl(0 0 10n {vdd})
 Vrstp rstp 0 pwl(0 0 200n 0 200.2n {vddd})
-Xlevp vrefp vrefn vddq vctrefp vrrefp vblp 0 kaudra_vcm
+Xlevp vddq lbnp lbpp lbcp lbpcp vctrefp vrrefp 0 kaudra_bias
 Xrefp vrrefp vctrefp rstp vrp vctp vddp 0 kaudra_refbuf
 
 .control

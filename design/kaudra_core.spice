@@ -8,7 +8,7 @@
 * levels and their buffers
 * the boosters of the switches that pass VCM and VR lift from vbl, so their
 * charge stays off the buffered levels
-Xvcm vrefp vrefn vdda vctdiv vrdiv vbl vss kaudra_vcm
+Xvcm vdda vbl vss kaudra_vcm
 Xref vrref vctref rst_n vr vcm vdda vss kaudra_refbuf
 
 * stage 1
