@@ -39,22 +39,23 @@ params = {vddd = 1.62, vrefp = 1.5, vrefn = 0.3, vcm_in = 0.9, rref = 100, rsig 
 ## Commands
 
 Every bench was run once from the project root at commit 3a27351, with the
-file above as `/work/scratch/cross/cross.toml`, which `signoff validate`
-accepted. Every command carries `--schematic`, because `signoff/kaudra.toml`
+file above from a scratch folder; it is committed unchanged as
+`crossings/kaudra_crossings.toml`, which `signoff validate` accepts, and the
+commands below name it there. Every command carries `--schematic`, because `signoff/kaudra.toml`
 gives kaudra_resamp a layout (`build/layout/kaudra_resamp.gds`) that was not
 built, and without the flag adc_dc gave no value at either corner. Every
 figure below therefore comes from the schematic. The adc_dc run used two cores
 and ran beside the others, which used one each, one after another.
 
 ```sh
-signoff sim /work/scratch/cross/cross.toml ra_block --corner ss_cold_low,ff_hot_low --schematic --samples 0 -j 1 --out /work/scratch/cross/runs/ra_block
-signoff sim /work/scratch/cross/cross.toml bias --corner ss_cold_low,ff_hot_low --schematic -j 1 --out /work/scratch/cross/runs/bias
-signoff sim /work/scratch/cross/cross.toml bias_startup --corner ss_cold_low,ff_hot_low --schematic -j 1 --out /work/scratch/cross/runs/bias_startup
-signoff sim /work/scratch/cross/cross.toml refbuf_stab --corner ss_cold_low,ff_hot_low --schematic -j 1 --out /work/scratch/cross/runs/refbuf_stab
-signoff sim /work/scratch/cross/cross.toml cmp_decide --corner ss_cold_low,ff_hot_low --schematic -j 1 --out /work/scratch/cross/runs/cmp_decide
-signoff sim /work/scratch/cross/cross.toml switch_ron --corner ss_cold_low,ff_hot_low --schematic -j 1 --out /work/scratch/cross/runs/switch_ron
-signoff sim /work/scratch/cross/cross.toml samp_delay --corner ss_cold_low,ff_hot_low --schematic -j 1 --out /work/scratch/cross/runs/samp_delay
-signoff sim /work/scratch/cross/cross.toml adc_dc --corner ss_cold_low,ff_hot_low --schematic -j 2 --out /work/scratch/cross/runs/adc_dc
+signoff sim crossings/kaudra_crossings.toml ra_block --corner ss_cold_low,ff_hot_low --schematic --samples 0 -j 1 --out build/crossings/ra_block
+signoff sim crossings/kaudra_crossings.toml bias --corner ss_cold_low,ff_hot_low --schematic -j 1 --out build/crossings/bias
+signoff sim crossings/kaudra_crossings.toml bias_startup --corner ss_cold_low,ff_hot_low --schematic -j 1 --out build/crossings/bias_startup
+signoff sim crossings/kaudra_crossings.toml refbuf_stab --corner ss_cold_low,ff_hot_low --schematic -j 1 --out build/crossings/refbuf_stab
+signoff sim crossings/kaudra_crossings.toml cmp_decide --corner ss_cold_low,ff_hot_low --schematic -j 1 --out build/crossings/cmp_decide
+signoff sim crossings/kaudra_crossings.toml switch_ron --corner ss_cold_low,ff_hot_low --schematic -j 1 --out build/crossings/switch_ron
+signoff sim crossings/kaudra_crossings.toml samp_delay --corner ss_cold_low,ff_hot_low --schematic -j 1 --out build/crossings/samp_delay
+signoff sim crossings/kaudra_crossings.toml adc_dc --corner ss_cold_low,ff_hot_low --schematic -j 2 --out build/crossings/adc_dc
 ```
 
 Later commits (97895cb, d51d27d) changed `design/kaudra_bias.spice`,
@@ -110,7 +111,7 @@ found it at 125.4 ns. Its tp_delay_ps reads 100481 and tp_delay_sens_ps
 The first adc_dc run, without `--schematic`, gave no value at either corner.
 
 ```sh
-signoff sim /work/scratch/cross/cross.toml adc_dc --corner ss_cold_low,ff_hot_low -j 2 --out /work/scratch/cross/runs/adc_dc
+signoff sim crossings/kaudra_crossings.toml adc_dc --corner ss_cold_low,ff_hot_low -j 2 --out build/crossings/adc_dc
 ```
 
 signoff printed `layout of kaudra_resamp: there is no file
