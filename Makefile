@@ -23,7 +23,7 @@ $(BUILD)/layout/kaudra_resamp.gds: layout/kaudra_resamp.tcl
 	@test -s $@
 
 # whole converter at typical
-adc: build
+adc: build layout
 	signoff sim signoff/kaudra.toml adc_dc --corner tt --out $(BUILD)/adc
 	@grep -E "^code_|^max_error_lsb|^overrange_errors|^undecided" \
 	  $(BUILD)/adc/spec/adc_dc/tt/run.log
