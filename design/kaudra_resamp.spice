@@ -11,7 +11,7 @@ XM1n1 dn inn sn sn sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps
 XM1n2 dn inn sn sn sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM1n3 dn inn sn sn sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* degeneration, 178 stage-2 unit cells
+* degeneration, 172 stage-2 unit cells, centred on the extracted block
 * half the units each way round, so the plates' parasitics balance
 XCS0 sp sn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCS1 sn sp sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -185,12 +185,6 @@ XCS168 sp sn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCS169 sn sp sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCS170 sp sn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCS171 sn sp sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XCS172 sp sn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XCS173 sn sp sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XCS174 sp sn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XCS175 sn sp sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XCS176 sp sn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XCS177 sn sp sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * common-mode charge compensation
 XCKp0 cp ampc sky130_fd_pr__cap_mim_m3_1 w=2 l=2

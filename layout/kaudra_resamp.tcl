@@ -77,8 +77,8 @@ set rows {
 # beyond its kind's count is a dummy shorted to the column's top plate
 set unit_rows 9
 set unit_kinds {
-  A {sp sn 89}
-  B {sn sp 89}
+  A {sp sn 86}
+  B {sn sp 86}
   P {cp ampc 4}
   N {cn ampc 4}
   D {vss vss 0}
