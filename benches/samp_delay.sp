@@ -1,11 +1,12 @@
 KAUDRA samp_delay: supply sensitivity of the stage-1 sampling instant (analog part)
-* frames at the corner supply, +50 mV and -50 mV
+* frames at the corner supply, +50 mV and -50 mV, after a first conversion
+* that follows the reset
 .include $ROOT/design/kaudra_core.spice
 .include $ROOT/benches/bench_ctrl.spice
 
 .param dv = 0.05
-Vdda vdda 0 pwl(0 {vdd} 190n {vdd} 191n {vdd + dv} 290n {vdd + dv} 291n {vdd - dv})
-Vddd vddd 0 pwl(0 {vddd} 190n {vddd} 191n {vddd + dv} 290n {vddd + dv} 291n {vddd - dv})
+Vdda vdda 0 pwl(0 {vdd} 290n {vdd} 291n {vdd + dv} 390n {vdd + dv} 391n {vdd - dv})
+Vddd vddd 0 pwl(0 {vddd} 290n {vddd} 291n {vddd + dv} 390n {vddd + dv} 391n {vddd - dv})
 Vrp vrp_s 0 {vrefp}
 Rrp vrp_s vrefp {rref}
 Vrn vrn_s 0 {vrefn}
@@ -25,14 +26,14 @@ Bhalf half 0 V = 0.5 * v(vddd)
 Bdt dt 0 V = v(xcore.bstcm) - v(th)
 Bdp dp 0 V = v(tp1) - v(half)
 
-.tran 10p 0.33u
+.tran 10p 0.43u
 .save v(dt) v(dp)
-.meas tran t1a when v(dp)=0 fall=1 td=120n
-.meas tran t1b when v(dt)=0 fall=1 td=120n
-.meas tran t2a when v(dp)=0 fall=1 td=220n
-.meas tran t2b when v(dt)=0 fall=1 td=220n
-.meas tran t3a when v(dp)=0 fall=1 td=320n
-.meas tran t3b when v(dt)=0 fall=1 td=320n
+.meas tran t1a when v(dp)=0 fall=1 td=220n
+.meas tran t1b when v(dt)=0 fall=1 td=220n
+.meas tran t2a when v(dp)=0 fall=1 td=320n
+.meas tran t2b when v(dt)=0 fall=1 td=320n
+.meas tran t3a when v(dp)=0 fall=1 td=420n
+.meas tran t3b when v(dt)=0 fall=1 td=420n
 .meas tran tp_delay_ps param='(t1b - t1a) * 1e12'
 .meas tran tp_delay_sens_ps param='max(abs(t2b - t2a - t1b + t1a), abs(t3b - t3a - t1b + t1a)) * 1e12'
 .end
