@@ -61,3 +61,72 @@ VCM + 0.5 V, in three frames with VDDA and VDDD at the corner's value,
 50 mV above it and 50 mV below it. Figures: `tp_delay_ps` and
 `tp_delay_sens_ps`, the larger change for +-50 mV. The logic's share, CLK
 to tp1 through the routed clock tree, comes from the routed netlist.
+
+## Residue amplifier
+
+**ra_gain** holds kaudra_core with ideal control (`benches/bench_ctrl.spice`):
+frame 0 is the reset state, then in every frame stage 1 samples the input,
+runs its four real trials towards D1 = 8 and shifts by half an LSB1, so the
+ideal residue is rho = 75 mV - Vin, and stage 2 stays at its first trial.
+Seventeen frames sweep rho from -200 to +200 mV in 25 mV steps, and the
+outputs are read 50 ps before c7 rising, when stage 2 samples them. It runs at
+every corner and VDDA of 1.62, 1.8 and 1.98 V.
+
+| figure | definition |
+|---|---|
+| gain | least-squares slope of -(OP - ON) against rho over +-150 mV |
+| gain_nominal | the same over +-75 mV |
+| linear_range_mv | least |rho| at which a 25 mV step's incremental gain leaves 1% of the centre gain |
+| gate_div | differential gate swing over the ideal residue, +-75 mV frames |
+| res_height_v, tail_vds_v | reservoir height and the tails' lowest Vds at the end of amplification |
+| out_low_v, out_high_v | lowest and highest output over the sweep |
+| vr_drift_mv | span of VR over the sweep |
+
+**ra_order** runs the same sweep up and then down in one transient at tt and
+prints `gain_up`, `gain_down` and `order_diff_pct`, so that a dependence of
+the output on the residue history shows as a difference of the two slopes.
+
+**ra_supply** steps VDDA and VDDD together by +-100 mV (tedge edges) during
+amplification, at two residues, in frames that stand apart from a reference
+frame with no step next to it. `shift_lsb` is the worst change of the
+residue, referred to the input.
+
+**ra_block** (and **ra_offset**, the same deck) holds the amplifier alone
+between the stage-1 array's equivalent (16 units of 4 x 4 um a side with a
+boosted top-plate switch) and the stage-2 array's (16, 8, 4, 2, 1, 1 units
+of 2 x 2 um a side behind bus switches of the cell's sizes), with
+kaudra_bias, kaudra_ratiming and boosters. The residue is a step on the
+stage-1 bottom plates. After a warm-up frame, frames of 50 ns take rho =
++75, -37.5, 0, +37.5, -75 mV. `gain` is the least-squares slope,
+`offset_mv` the intercept referred to the input, and `x_settle` is read from
+the output at half and at the end of the window. It reads only the outputs,
+so it runs on the extraction.
+
+## Bias and references
+
+**bias** prints the reference current `ibias_ua` of kaudra_bias, and
+**bias_startup** ramps the supply from 0 in 1 us and prints `startup_ok`
+and the settled current. **refbuf_stab** opens each buffer's loop at its
+feedback gate with an AC probe and prints `phase_margin_deg`,
+`unity_gain_mhz` (the lower loop) and `loop_gain_db`; a 1 uA load step gives
+`settle_ns` and the output resistance; a supply ramp with RST_N held low for
+200 ns gives `reset_error_mv`, the levels' distance from their final values
+at the release. The buffers take their inputs from kaudra_bias, as in the
+core.
+
+## Whole converter
+
+**adc_dc** holds kaudra_core with kaudra_ctrl co-simulated in Icarus. RST_N
+is low for the first 105 ns. Frames 1 to 16 take the centres of codes 3, 47,
+64, 100, 127, 128, 191 and 252, two conversions each (full-scale jumps
+between samples), frame 17 +1.3 V, frame 18 -1.3 V and frame 19 the centre of
+code 127 again. Figures: `code_N`, `max_error_lsb` over frames 1 to 16,
+`overrange_errors` (frames 17 to 19), `undecided`, `level_error_mv` (the
+floating nodes' distance from VR and VCT at the end of the reset),
+`wakeup_ns` (RST_N released to the first code within 1 LSB), and VR's and
+VCT's spans.
+
+**power** converts a -1 dBFS sine near Nyquist for 16 conversions at tt and
+prints the average power of VDDA, VDDD, VREFP and VREFN (`analog_uw`). Its
+post script adds the routed logic's power report once the logic's flow
+exists and prints `total_mw`.
