@@ -87,3 +87,95 @@ areas. The bus switches (2, 1, 0.5, 0.42, 0.42, 0.42 um) give the MSB group
 about 60 ps of time constant at tt and are no larger, since their junctions
 load CL. The reference switches settle a trial within 1/8 LSB2 in 4.75 ns at
 ss_cold, where the PMOS passing 1.5 V has only about 0.4 V of overdrive.
+
+## Residue amplifier (kaudra_resamp, kaudra_ratiming)
+
+The amplifier is an NMOS pair (four fingers of 8/0.5 um a side, each
+side's body on its own source) with CS, 172 stage-2 unit cells, between its
+sources. The gain is `G = (2*CS/CL) * (1 - exp(-x)) * (1 - m) / (1 +
+(G0 + 1)*gds/gm)` with `x = T*gm/(2*CS)` and T = 12.5 ns. Because CS is built
+of the unit of the stage-2 array, which is the load CL, the ratio holds over
+the cap corners. The unit count is centred on the extracted block, whose
+wiring adds about 8% to CS.
+
+The tails (eight fingers of 5/2 um a side, gate vbn fixed against VSS) sit
+directly on the reservoir's bottom plate rbot, so they need no switch.
+During reset both sources and rbot are at VSS and the tails carry no
+current. The pair's drains reach the outputs through NMOS drain switches
+(16/0.15 um, gate ampd) and NMOS cascodes with a fixed gate vbc. The loads
+(nine fingers of 8/1.5 um a side) sit on the reservoir's top plate rtop and
+reach the outputs through PMOS switches (gate ampb) and PMOS cascodes with a
+fixed gate vbpc. No cascode gate is switched, because switched cascode gates
+drew more charge than the 1 uA bias branches supply.
+
+The reservoir (45 MOS capacitors of 10 x 10 um, about 38 pF) is recharged to
+VDDA during reset and floats while the amplifier works, so the charge that
+the loads take from rtop reaches rbot through the tails and the outputs'
+common mode keeps its charge. Its level settles where the load current equals
+the tail current. Four unit cells from each cascode source to ampc put back
+the charge that the start of amplification takes from the outputs.
+
+The load and PMOS cascode gates are decoupled to VSS rather than VDDA. The
+loads' sources sit on the floating reservoir, which does not follow a supply
+step during amplification, so gates that followed VDDA moved the loads'
+current with the step.
+
+kaudra_ratiming makes ampd (amp delayed, so the current paths open after the
+reset switches are off and close about 2.5 ns after amp falls, once stage 2
+has sampled), ampb, ampc and rstb. It is a leaf cell of its own so that the
+drawn cell holds only the amplifier's analog devices.
+
+## Bias (kaudra_bias)
+
+A constant-gm generator (beta multiplier, K = 4) whose reference device has
+the pair's length and current density, so the pair's gm follows 1/R. R is a
+res_high_po resistor, whose temperature coefficient ngspice applies. The
+replicas of the tails and loads are ten real fingers in series, so the
+narrow-width shift matches. With single narrow replicas the load current came
+out at 0.42 to 0.65 of the tail current. A weak chain of long PMOS devices
+starts the generator. The cell also gives the cascode gates, the stage-1
+top-plate level vctref (a pair replica above the tails' headroom, 0.92 to
+1.09 V) and vrref (0.58 VDDA).
+
+## Reference buffers (kaudra_refbuf)
+
+VR and VCT are driven by two buffers, each a two-stage amplifier in unity
+gain: an NMOS pair with a PMOS mirror, a diode on the first stage's output
+that holds its gain near 3, and a PMOS common-source output stage against an
+NMOS sink. MOS decoupling on each output (32 pF on VR, 13 pF on VCT) sets the
+dominant pole. While rst_n is low the bias runs at about twenty times its
+current, which precharges both levels. At the release it returns through an
+RC of about 1 us, so the levels are not kicked.
+
+## Residue amplifier layout (layout/kaudra_resamp.tcl)
+
+The script draws the amplifier from the kit's generators and routes it on a
+regular grid. A table of drawn pieces (device, finger width, length, fingers
+and terminals) is followed by the rows of the floorplan and the column order
+of the capacitor array. Each row is centred on the pair's axis with the
+p-side devices on the left and the n-side devices mirrored on the right.
+
+| rows | content |
+|---|---|
+| 1 to 5 | reservoir, 15 pieces of 3 fingers of 10 x 10 um (n-well on rtop) |
+| 6 | loads, load switches, recharge switch in its own n-well on vdda |
+| 7 | PMOS cascodes |
+| 8 | reset switches, NMOS cascodes |
+| 9 | drain switches |
+| 10 | input pair, ABBA, in one deep n-well with four isolated p-wells |
+| 11 | tails, rbot recharge switch, source reset switches |
+| array | 24 columns by 11 rows of 2 x 2 um MIM units |
+
+The pair reads [dummy, A A] [dummy, B B] [B B, dummy] [A A, dummy]. The outer
+p-wells hold side p (body and dummies on sp) and the inner ones side n, and
+all four have one width so that both sources see the same well capacitance.
+The array holds the CS units in columns ordered ABBA from the centre outwards
+(A with its top plate on sp, B on sn), the compensation units in the two
+centre columns, a dummy column at each end and a dummy row at top and bottom.
+A unit beyond its kind's count is a dummy shorted to its column's top plate.
+The right half of the array is mirrored, so sp and sn see the same
+surroundings. In every routing channel the p-side tracks come first and the
+n-side ones follow in mirror order, so no p net runs beside its n net. Every
+port is labelled on its metal-3 trunk in the top cell.
+
+![layout](kaudra_resamp_layout.png)
