@@ -57,7 +57,8 @@ results, and figures without a run named come from it.
      - The reset cleared only the outputs, so CS kept charge from the trials
      - Reset shorts CS and holds both sources at VSS, static during the trials
      - ra_gain drives four real trials before each amplification; adc_dc
-     - Met (dc_corners)
+     - Met at tt and ff_hot; dc_corners pending at ss_cold on the extracted
+       amplifier
    * - R8
      - No control for stage-2 sampling or the booster's complement
      - ``samp2`` in kaudra_ctrl; boosters make their own complement
@@ -81,7 +82,8 @@ results, and figures without a run named come from it.
      - VR and VCM from buffers (kaudra_refbuf) with a stability bench
      - ra_order (row gain_order), ra_gain ``vr_drift_mv`` (row vr_drift),
        refbuf_stab (row buf_pm)
-     - See the rows; vr_drift pending where VR moves 10 mV or more
+     - gain_order met (0.03%); buf_pm met (65 to 68 deg); vr_drift pending
+       (10.5 to 16.7 mV)
    * - R12
      - A lower gate level or a kicked reservoir moves the window without
        widening it
@@ -93,7 +95,7 @@ results, and figures without a run named come from it.
      - Redundancy sum does not close at ss_cold, 1.62 V
      - Comparator 1 offset at most 8 mV at 3 sigma
      - cmp_offset (row cmp_offset, 8 mV)
-     - Met (6.7 mV, 30 samples, tt run of 2026-12-23)
+     - Met (6.7 mV at 3 sigma, 30 samples)
    * - R14
      - Input division left out of the gain split
      - Own share of 1%; printed at nine points
@@ -109,12 +111,13 @@ results, and figures without a run named come from it.
      - Order check at tt only, offset on a block bench, reset state instead
        of settling frames
      - The whole run's wall and CPU time (README)
-     - See the README
+     - Pending: 34 min 50 s and 209 core-minutes on a shared machine
    * - R17
      - Slow references and an undefined reset state
      - Reset state in kaudra_ctrl, buffer precharge, no initial conditions
      - adc_dc (rows reset_levels, wakeup), refbuf_stab (row buf_precharge)
-     - Met
+     - reset_levels met (at most 0.4 mV); wakeup 158 ns at tt and ff_hot,
+       pending at ss_cold; buf_precharge pending at ss_cold
    * - S1
      - The comparator's reset could clear rdy before the routed logic
        captures it
@@ -125,4 +128,5 @@ results, and figures without a run named come from it.
      - Supply ripple moves the sampling instant
      - The instant's analog delay measured against the supplies
      - samp_delay (row samp_delay_sens)
-     - Analog part met; the logic's share and the model's ripple run pending
+     - Analog part met (25 to 56 ps); the logic's share and the model's ripple
+       run pending

@@ -33,6 +33,8 @@ has not been simulated, so neither its gain nor its power is measured. It is
 the lever that the window analysis below leaves for the +-150 mV slope at
 1.62 V, and it stays the next attempt.
 
+| 14 | Attempt 12 drawn and extracted; CS cut from 178 to 172 units so that the extracted block is centred (the extraction adds about 8% to CS) | `signoff sim signoff/kaudra_resamp.toml ra_block --corner tt,ss_cold,ff_hot --samples 0`, 2026-12-23 | block gain 8.08 / 7.67 / 8.30 at tt / ss_cold / ff_hot (8.31 / 7.83 / 8.55 with 178 units) | adopted (row block_gain met); the whole core's gain is lower by the same 3% |
+
 Window analysis of the redesign (attempt 13's runs): at 1.62 V the outputs
 span about 0.52 V (the pair's drain level plus the NMOS cascode's saturation
 voltage) to 1.28 to 1.36 V (rtop less the load, its switch and the PMOS

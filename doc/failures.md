@@ -243,3 +243,32 @@ the settling counted as a supply shift. Fix: both benches let four frames
 settle first; ra_supply compares each step frame with the mean of the frames
 before and after it. The settling itself is slow because VR and VCM are
 dividers with microsecond time constants (open, with VR above).
+
+**The extracted amplifier fails at ss_cold (open).** Symptom: in the whole
+run, with the amplifier simulated from its extraction, adc_dc at ss_cold
+coded the eight points with up to 6 LSB of error, took 1.66 us to give its
+first right code after the reset, and ra_supply read 2.73 LSB there. With the
+schematic amplifier the same points were within 2 LSB and the wake-up took
+158 ns. At tt and ff_hot the extraction gives 1 LSB. Cause: not traced. The
+extraction adds about 70 fF from each source to VSS and 8% to CS, and the
+reservoir's level settles over several conversions where the load and tail
+currents match, so a slow drift at the slow corner is suspected, not shown.
+
+**Over-range at ss_cold (open).** Symptom: -1.3 V coded 7 (schematic) or 22
+(extraction) instead of 0, and the code-127 point after it was off by 6 to
+12 LSB (adc_dc, ss_cold). With waveforms saved, both stage-1 top plates
+reached one level within 2 ns of the start of amplification in the -1.3 V
+frame, and the amplifier then saw no residue. Cause: not found.
+
+**samp_delay read the first frame after the reset.** Symptom: the sampling
+instant's supply sensitivity read 116 ps at tt and 100000 ps at ss_cold once
+the benches started from the reset state. Cause: the first conversion after
+the reset followed 100 ns of tracking with tp1 high, and at ss_cold the
+booster's gate line did not cross VCT + 0.5 V in that frame. Fix: the supply
+steps and the reads move one frame later (25 to 56 ps).
+
+**Buffers' precharge slow at ss_cold (open).** Symptom: VR and VCT were
+153 mV from their levels at the end of a 200 ns reset after a supply ramp at
+ss_cold (refbuf_stab), once the bench took the buffers' inputs from
+kaudra_bias instead of stand-in dividers. Cause: the constant-gm bias starts
+slowly at -40 C and the reference inputs follow it. Fix: open.
