@@ -27,13 +27,13 @@ attenuation (about 0.93 from its top-plate parasitics).
 | 11 | Sources reset to VR so that the pair is off in reset | same, tt | amplification delayed by 3 ns | reverted |
 | 12 | Four compensation units on the cascode sources; loads switched at their drains; CS 170, then 178 units | same, tt 1.8 V, ss_cold 1.62 V, ff_hot 1.62 V | block gain 7.68 / 7.55 / 7.56 (CS 170), 7.97 / 7.81 / 7.79 (CS 178) | adopted (design/kaudra_resamp.spice) |
 | 13 | Attempt 12 in the whole core, with the reference buffers and the reset state | `signoff sim signoff/kaudra.toml ra_gain` at the nine points, 2026-12-23 | gain 5.25 to 7.39, gain_nominal 5.69 to 8.09 (within 6% only at ss_cold 1.62, 1.8 and 1.98 V) | short: the whole core reads 5 to 27% below the block bench; not traced |
+| 14 | Attempt 12 drawn and extracted; CS cut from 178 to 172 units so that the extracted block is centred (the extraction adds about 8% to CS) | `signoff sim signoff/kaudra_resamp.toml ra_block --corner tt,ss_cold,ff_hot --samples 0`, 2026-12-23 | block gain 8.08 / 7.67 / 8.30 at tt / ss_cold / ff_hot (8.31 / 7.83 / 8.55 with 178 units) | adopted (row block_gain met); the whole core's gain is lower by the same 3% |
 
 The reservoir charged above VDDA (rbot driven below VSS while rtop is held)
 has not been simulated, so neither its gain nor its power is measured. It is
 the lever that the window analysis below leaves for the +-150 mV slope at
 1.62 V, and it stays the next attempt.
 
-| 14 | Attempt 12 drawn and extracted; CS cut from 178 to 172 units so that the extracted block is centred (the extraction adds about 8% to CS) | `signoff sim signoff/kaudra_resamp.toml ra_block --corner tt,ss_cold,ff_hot --samples 0`, 2026-12-23 | block gain 8.08 / 7.67 / 8.30 at tt / ss_cold / ff_hot (8.31 / 7.83 / 8.55 with 178 units) | adopted (row block_gain met); the whole core's gain is lower by the same 3% |
 
 Window analysis of the redesign (attempt 13's runs): at 1.62 V the outputs
 span about 0.52 V (the pair's drain level plus the NMOS cascode's saturation
