@@ -20,7 +20,6 @@ attenuation (about 0.93 from its top-plate parasitics).
 | 5 | VR divider four times stiffer (replica 2 um, 25 kOhm Thevenin), VR drooped 0.90 to 0.75 V over the sweep in attempt 2 | same bench, a variant | 5.95 / 6.45 / 6.29 (VR lost its level at 1.98 V) | not adopted: +20 uW for 0.1 of gain; the droop is not the limit |
 | 6 | Second topology: per-side floating islands, folded PMOS cascode with NMOS sink, lvt pair 60/0.35 (bias and VR cells for it not written; ideal bias) | block bench (not kept) | 7.41 / 7.52 / - (ff_hot 1.62 V: 6.96); linear range +-100 mV at tt; offset sigma 2.12 mV; supply step 0.36 LSB | not adopted: misses gain at ff_hot and the supply row, and needs cells that were not built; its source was in a scratch folder that no longer exists |
 | 7 | Folded output on one island: NMOS pair into fold nodes fed by PMOS current sources, PMOS cascodes to the outputs, NMOS sinks (bias cell with L = 2 tails); a PMOS input pair was rejected first, since its sources would need ~1.9 V (pfet_01v8 |Vth| 0.98 V at tt) and an lvt pair leaves the tails no headroom at ss_cold | `signoff sim` ra_gain at tt on a variant configuration, 2026-12-23 | best version 2.71 / 2.51 / 2.25 (earlier ones 1.92 / 2.31 / 2.81) | not adopted: the fold nodes' reset charge lands in the outputs' common mode (+0.45 V), and the sampled fold-source gates are kicked into 1.5 times their current |
-
 | 8 | Redesign, first form: cascode gates switched between their bias and the rails, sources reset to VSS, tails behind a series switch | block bench ra_block with inner probes, tt | gain 6.05, x 2.3 | not adopted: the switched cascode gates drew more average charge than the 1 uA bias branches give, so vbc fell and the pair went into triode |
 | 9 | Tail gate sampled against rbot | same, tt | gain 11, no settling | not adopted: rbot climbed to 0.16 V, the tails went into triode and made a resistive path across CS |
 | 10 | Tail and load replicas as ten series fingers; fixed cascode gates with drain and load switches | same, tt | settled (x 4.6), output common mode 0.41 V below VR | not adopted as is |
@@ -33,7 +32,6 @@ The reservoir charged above VDDA (rbot driven below VSS while rtop is held)
 has not been simulated, so neither its gain nor its power is measured. It is
 the lever that the window analysis below leaves for the +-150 mV slope at
 1.62 V, and it stays the next attempt.
-
 
 Window analysis of the redesign (attempt 13's runs): at 1.62 V the outputs
 span about 0.52 V (the pair's drain level plus the NMOS cascode's saturation
