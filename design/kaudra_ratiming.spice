@@ -1,22 +1,10 @@
 .subckt kaudra_ratiming amp rst ampd ampb ampc rstb vdda vss
-* --- order of events: rst falls and amp rises on one edge; the current paths
-* (cascodes, tail and load switches) open ~0.3 ns after the amp edge, once the
-* reset switches are off. Four inverters with long L are the delay.
+* current paths open ~0.3 ns after amp, once the reset switches are off
 XD1p a1 amp vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XD1n a1 amp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XD2p a2 a1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XD2n a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* drivers: ampd (amp delayed) for the cascodes and the tail switch, then
-* ampb (its complement) for the PMOS load switch. ampd = a2 OR sl, where sl
-* is amp slowed by six inverters of L = 1 um: ampd rises with a2 (four stages after
-* amp, as above) but falls ~2.5 ns after amp at tt (~1.8 ns ff_hot, ~4 ns
-* ss_cold). The amplifier then stops only after the stage-2 top plates have
-* opened and its bus switches have let go of the bottom plates: stopped on
-* the amp edge itself, the switches' turn-off moved the outputs by 20 mV
-* while the top plates were still closing, and by ~0.8 V before the bus had
-* opened (adc_dc, tt). The output has settled long before (x >= 4.5), so the
-* longer window changes nothing else; it ends well before rst rises at c7
-* falling (6.25 ns).
+* ampd falls ~2.5 ns after amp (tt), after stage 2 has sampled the outputs
 XL1p l1 amp vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XL1n l1 amp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XL2p l2 l1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -29,7 +17,7 @@ XL5p l5 l4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.12 as=0.12 pd=1.42 
 XL5n l5 l4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XL6p sl l5 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XL6n sl l5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* NOR(a2, sl): series PMOS, parallel NMOS
+* nor(a2, sl)
 XLNa a3 a2 ln2 vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XLNb ln2 sl vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XLNc a3 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -38,8 +26,7 @@ XD4p ampd a3 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 XD4n ampd a3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XD5p ampb ampd vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XD5n ampb ampd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ampc = ampd OR (ampd slowed by four inverters of L = 1 um): the clock of the
-* common-mode compensation capacitors; falls ~1.5 ns after ampd at tt.
+* ampc falls ~1.5 ns after ampd (tt)
 XS1p s1 ampd vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS1n s1 ampd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS2p s2 s1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -48,14 +35,14 @@ XS3p s3 s2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.12 as=0.12 pd=1.42 
 XS3n s3 s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS4p s4 s3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS4n s4 s3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* NOR(ampd, s4) then an inverter sized for the 92 fF of the ten unit cells
+* drives the compensation units
 XN1a no1 ampd no2 vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XN1b no2 s4 vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XN1c no1 ampd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XN1d no1 s4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XN2p ampc no1 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XN2n ampc no1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* rstb for the PMOS recharge switch
+* rstb
 XD6p rstb rst vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XD6n rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends kaudra_ratiming
