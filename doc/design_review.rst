@@ -52,7 +52,8 @@ results, and figures without a run named come from it.
      - Pair cannot meet settling, Miller loss and offset together
      - Miller loss inside the ratio; offset on a block bench
      - Rows offset, block_offset, gain_nominal on one sizing
-     - Offset met; gain pending
+     - Pending: offset 3.23 mV on the extraction (2.71 mV on the schematic);
+       gain pending
    * - R7
      - The reset cleared only the outputs, so CS kept charge from the trials
      - Reset shorts CS and holds both sources at VSS, static during the trials
@@ -75,14 +76,14 @@ results, and figures without a run named come from it.
        the floating reservoir, constant-gm bias, CS centred on the block
      - ra_gain at nine points (rows gain, gain_nominal); ra_block (row
        block_gain, extracted)
-     - Open: block within 6% at tt and ss_cold, whole core 5 to 27% lower;
-       pending with its record of attempts
+     - Open: the extracted block is within 6% at every corner (7.67 to 8.30),
+       the whole core 5 to 30% lower; pending with its record of attempts
    * - R11
      - VR follows the residue history (0.92 to 0.75 V over a sweep)
      - VR and VCM from buffers (kaudra_refbuf) with a stability bench
      - ra_order (row gain_order), ra_gain ``vr_drift_mv`` (row vr_drift),
        refbuf_stab (row buf_pm)
-     - gain_order met (0.03%); buf_pm met (65 to 68 deg); vr_drift pending
+     - gain_order met (0.045%); buf_pm met (66 to 69 deg); vr_drift pending
        (10.5 to 16.7 mV)
    * - R12
      - A lower gate level or a kicked reservoir moves the window without
@@ -111,7 +112,8 @@ results, and figures without a run named come from it.
      - Order check at tt only, offset on a block bench, reset state instead
        of settling frames
      - The whole run's wall and CPU time (README)
-     - Pending: 34 min 50 s and 209 core-minutes on a shared machine
+     - Met: 26 min 12 s and 172 core-minutes on 8 cores (an earlier whole run
+       on a machine shared with other runs took 34 min 50 s, 209 core-minutes)
    * - R17
      - Slow references and an undefined reset state
      - Reset state in kaudra_ctrl, buffer precharge, no initial conditions
