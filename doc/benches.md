@@ -91,7 +91,7 @@ amplification, at two residues, in frames that stand apart from a reference
 frame with no step next to it. `shift_lsb` is the worst change of the
 residue, referred to the input.
 
-**ra_block** (and **ra_offset**, the same deck) holds the amplifier alone
+**ra_block** (run as ra_offset in the models configuration) holds the amplifier alone
 between the stage-1 array's equivalent (16 units of 4 x 4 um a side with a
 boosted top-plate switch) and the stage-2 array's (16, 8, 4, 2, 1, 1 units
 of 2 x 2 um a side behind bus switches of the cell's sizes), with

@@ -48,7 +48,7 @@ figure below therefore comes from the schematic. The adc_dc run used two cores
 and ran beside the others, which used one each, one after another.
 
 ```sh
-signoff sim crossings/kaudra_crossings.toml ra_block --corner ss_cold_low,ff_hot_low --schematic --samples 0 -j 1 --out build/crossings/ra_block
+signoff sim crossings/kaudra_crossings.toml ra_offset --corner ss_cold_low,ff_hot_low --schematic --samples 0 -j 1 --out build/crossings/ra_block
 signoff sim crossings/kaudra_crossings.toml bias --corner ss_cold_low,ff_hot_low --schematic -j 1 --out build/crossings/bias
 signoff sim crossings/kaudra_crossings.toml bias_startup --corner ss_cold_low,ff_hot_low --schematic -j 1 --out build/crossings/bias_startup
 signoff sim crossings/kaudra_crossings.toml refbuf_stab --corner ss_cold_low,ff_hot_low --schematic -j 1 --out build/crossings/refbuf_stab
@@ -94,7 +94,9 @@ dc_typical, dc_corners, overrange and wakeup. Note that the locked file
 limits dc_typical to tt, and `--corner` replaces a row's own corners, so
 signoff judged it at the crossings as well.
 
-No row of `signoff/kaudra.toml` judges ra_block, so signoff printed no verdict
+The deck benches/ra_block.sp has since been renamed in `signoff/kaudra.toml`
+to the bench ra_offset, which is how the command above reaches it now.
+No row of `signoff/kaudra.toml` judged ra_block then, so signoff printed no verdict
 for it. Its gain and offset are judged by block_gain (7.52 to 8.48) and
 block_offset (sigma of 30 samples, at most 3 mV) in
 `signoff/kaudra_resamp.toml`, on the extracted block at that configuration's
