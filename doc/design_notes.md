@@ -179,3 +179,30 @@ n-side ones follow in mirror order, so no p net runs beside its n net. Every
 port is labelled on its metal-3 trunk in the top cell.
 
 ![layout](kaudra_resamp_layout.png)
+
+## Conversion control (rtl/kaudra_ctrl.sv)
+
+One conversion is eight clocks c0 to c7 of the 80 MHz CLK. The counter `ph`
+holds k during clock ck. Every analog control leaves the module from a flop,
+or as the OR of two overlapping flops, so no decode glitch reaches a switch.
+
+| output | meaning | timing |
+|---|---|---|
+| sample1, tp1 | stage-1 tracking | c7 falling to c2 rising |
+| d1, shift | stage-1 trials | c2 to c5 rising; final code and shift at c6 rising |
+| clk_c1 | comparator 1 fires | CLK low in c2 to c5 |
+| ra_rst | amplifier reset | c7 falling to c6 rising |
+| ra_amp | amplifier works | c6 rising to c7 rising |
+| samp2, tp2 | stage-2 sampling | c5 rising to c7 rising |
+| d2 | stage-2 trials | c7, c0, c1, c2, c3 rising; final at c4 rising |
+| clk_c2 | comparator 2 fires | CLK low in c7 and c0 to c3 |
+| dout, dvalid, undec | corrected code | loaded at c5 rising, dvalid high for c5 |
+
+While RST_N is low, sample1, tp1, ra_rst, samp2 and tp2 are high and ra_amp
+and the comparator clocks are low. A bit is captured at the rising edge
+after its comparator fired. A comparator whose rdy is low at capture gives a
+fixed 0 and flags the conversion (`undec`). The correction is
+D = 16*D1 + D2 - 8, clipped to 0..255, and the code of the sample taken at
+c2 of frame n leaves at c5 of frame n+1. Only the counter, the enable flops
+and the active SAR bits change on most clocks. The alignment and output
+registers load once a conversion.
