@@ -1,4 +1,4 @@
-.subckt kaudra_refbuf_amp in fb out vbn vdda vss nt=5 wm=1.05 k=10 ns=10 nc=16
+.subckt kaudra_refbuf_amp in fb out vbn vdda vss nt=5 wm=1.05 k=10 ns=10 nc=16 lp=0.5 ls=2
 * input pair on nt bias units
 XM1a da fb tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM1b n1 in tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -11,11 +11,11 @@ XM3b n1 da vdda vdda sky130_fd_pr__pfet_01v8 w={wm} l=0.5 ad={0.29*wm} as={0.29*
 * The diode on n1 keeps the first stage's gain low, and short devices keep
 * the gate capacitance of n1 small, so its pole stays well above the output
 * pole that the decoupling sets.
-XMD n1 n1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMDS n1 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMD n1 n1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l={lp} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMDS n1 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l={ls} ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * output stage, k times the diode, against ns bias units
-XM2 out n1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m={k} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM2 out n1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l={lp} m={k} ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS out vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m={ns} ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * decoupling, about 0.83 pF a unit
@@ -44,10 +44,15 @@ XRPR rp vbn vss sky130_fd_pr__res_xhigh_po_0p35 l=17.5
 
 .subckt kaudra_refbuf vrref vctref rst_n vr vct vdda vss
 Xbias vbn rst_n vdda vss kaudra_refbuf_bias
-* VR sources about 2.5 uA into the amplifier's reset, which appears only
-* when conversions start, so its buffer has eight times the transconductance
-* of the VCM buffer and balances at about 1 uA of load (3 uA out against a
-* 2 uA sink).
-Xbr vrref vr vr vbn vdda vss kaudra_refbuf_amp nt=20 wm=4.2 k=30 ns=20 nc=38
-Xbc vctref vct vct vbn vdda vss kaudra_refbuf_amp nt=5 wm=1.05 k=15 ns=15 nc=16
+* VR sources about 3.4 uA into the amplifier's reset once conversions start,
+* and VR steps by that load times the buffer's output resistance. Its output
+* stage has twice the ratio of the VCM buffer's, with short devices on n1 and
+* twice the decoupling to hold the phase margin (1.4 kOhm at tt). XMDS at a
+* third of a unit balances the pair at zero load, so the precharged level is
+* the final one.
+Xbr vrref vr vr vbn vdda vss kaudra_refbuf_amp nt=20 wm=4.2 k=60 ns=20 nc=76 lp=0.15 ls=6
+* The mirror load is twice the width its current asks for, which keeps the
+* pair out of triode under the precharge at -40 C and 1.62 V. XMDS at half a
+* unit balances the doubled ratio at zero load.
+Xbc vctref vct vct vbn vdda vss kaudra_refbuf_amp nt=5 wm=2.1 k=30 ns=15 nc=16 ls=4
 .ends kaudra_refbuf
