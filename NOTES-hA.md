@@ -56,3 +56,13 @@ levels agree within about 0.7 mV.
 | VR k=60, nc=76, lp=0.15 | nine-frame copy of ra_gain, tt 1.8 V (`hA-runs/dev/rg.sh k60`) | drift over nine frames 8.58 mV: the precharged level rose to 14.5 mV above VRREF |
 | as above and XMDS l=6 | `rg.sh ls6` | drift over nine frames 5.50 mV (10.00 mV at the start of the same deck) |
 | VCM XMDS l=4 or l=2 | dev refbuf_stab, three corners | l=2: VCT 10 mV above its old level, reset error 1.9 / 0.3 / 3.1 mV; l=4: 3 mV above, 2.8 / 3.5 / 2.9 mV; l=4 kept |
+| final design, VR k=60 nc=76 lp=0.15 ls=6, VCM k=30 wm=2.1 ls=4, start-up l=12 | `signoff sim signoff/kaudra.toml ra_gain --corner ss_cold --schematic --out /work/scratch/hA-runs/new_ragain_ss -j 2` | vr_drift_mv 8.55 / 5.79 / 5.22 (1.62 / 1.8 / 1.98 V) |
+| same | same at tt (`new_ragain_tt`) | vr_drift_mv 6.29 / 5.59 / 5.30; gain at 1.8 V 6.24 (6.28 at the start) |
+| same | same at ff_hot (`new_ragain_ff`) | vr_drift_mv 5.61 / 5.89 / 6.35 |
+| same | `signoff sim signoff/kaudra.toml refbuf_stab bias_startup --corner C --out /work/scratch/hA-runs/fin_C -j 2`, C = tt, ss_cold, ff_hot | reset_error_mv 2.80 / 3.51 / 3.05, phase_margin_deg 61.5 / 68.2 / 59.7, rout_vr_kohm 1.35 / 1.94 / 1.06, startup_ok 1 at all three, buffer_power_uw 9.73 at tt (9.86 at the start) |
+| same | `signoff sim signoff/kaudra.toml bias --corner C --at vdd=1.8 --out /work/scratch/hA-runs/fin_bias_C -j 1` | ibias_ua 0.846 / 0.831 / 0.842; vbn, vbp, vbc, vbpc, vctref and vrref equal to the start in every printed digit; idd_ua 92.21 to 92.67 at tt |
+
+Not run: the whole-converter benches (adc_dc with its reset_levels and wakeup
+rows, power), ra_gain on the extracted amplifier (without `--schematic`), and
+mismatch samples of the buffers. The output stage's fingers (m={k}) and sink
+units (m={ns}) still share one mismatch draw each.
