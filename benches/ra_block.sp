@@ -2,19 +2,22 @@ KAUDRA ra_block: residue amplifier alone between the stage-1 and stage-2 arrays
 .include $ROOT/design/kaudra_bias.spice
 .include $ROOT/design/kaudra_ratiming.spice
 .include $ROOT/design/kaudra_bootstrap.spice
+.include $ROOT/design/kaudra_refbuf.spice
+.include $ROOT/design/kaudra_comparator.spice
+.include $ROOT/design/kaudra_cdac5.spice
 
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 
-* bias, levels and their decoupling
-Xbias vdda vbn vbp vbc vbpc vct vr 0 kaudra_bias
-XCVT 0 vct 0 0 sky130_fd_pr__nfet_01v8 w=10 l=10 m=24 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCVR 0 vr 0 0 sky130_fd_pr__nfet_01v8 w=10 l=10 m=24 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* bias and the buffered levels, as in the core
+Vrn rst_n 0 {vddd}
+Xbias vdda vbn vbp vbc vbpc vctref vrref 0 kaudra_bias
+Xref vrref vctref rst_n vr vct vdda 0 kaudra_refbuf
 
 Vbl vbl 0 {0.45*vdd}
 
-* control, frames of 50 ns
-Vtp tpw 0 pulse(0 1 0 {tedge} {tedge} {20n - tedge} 50n)
+* control, frames of 50 ns; the top plates rejoin VCT with the reset, as in the core
+Vtp tpw 0 pulse(1 0 20n {tedge} {tedge} {28.75n - tedge} 50n)
 Vrs rsw 0 pulse(1 0 30n {tedge} {tedge} {18.75n - tedge} 50n)
 Vam amw 0 pulse(0 1 30n {tedge} {tedge} {12.5n - tedge} 50n)
 Vs2 s2w 0 pulse(0 1 17.5n {tedge} {tedge} {25n - tedge} 50n)
@@ -66,6 +69,9 @@ XC1n15 xn bn1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 Xbs1 vbl bst1 tp1 vdda 0 kaudra_bootstrap
 XMtp xp bst1 vct 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMtn xn bst1 vct 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* comparator 1 on the top plates, idle
+Xcmp1 xn xp 0 c1p c1n c1r vdda 0 kaudra_comparator
 
 * amplifier
 Xbsr vbl bst rst vdda 0 kaudra_bootstrap
@@ -152,7 +158,26 @@ XC2n0_0 vr b0n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XMixn bxn bst2n on 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XC2nx_0 vr bxn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
-.tran 20p 300n
+* reference switches of the stage-2 groups, open
+Xs4p b4p 0 0 vdda vrefp vrefn vdda 0 kaudra_cdac5_side wp=2 wn=1
+Xs3p b3p 0 0 vdda vrefp vrefn vdda 0 kaudra_cdac5_side wp=1 wn=0.5
+Xs2p b2p 0 0 vdda vrefp vrefn vdda 0 kaudra_cdac5_side wp=0.5 wn=0.42
+Xs1p b1p 0 0 vdda vrefp vrefn vdda 0 kaudra_cdac5_side wp=0.42 wn=0.42
+Xs0p b0p 0 0 vdda vrefp vrefn vdda 0 kaudra_cdac5_side wp=0.42 wn=0.42
+Xsxp bxp 0 0 vdda vrefp vrefn vdda 0 kaudra_cdac5_side wp=0.42 wn=0.42
+Xs4n b4n 0 0 vdda vrefp vrefn vdda 0 kaudra_cdac5_side wp=2 wn=1
+Xs3n b3n 0 0 vdda vrefp vrefn vdda 0 kaudra_cdac5_side wp=1 wn=0.5
+Xs2n b2n 0 0 vdda vrefp vrefn vdda 0 kaudra_cdac5_side wp=0.5 wn=0.42
+Xs1n b1n 0 0 vdda vrefp vrefn vdda 0 kaudra_cdac5_side wp=0.42 wn=0.42
+Xs0n b0n 0 0 vdda vrefp vrefn vdda 0 kaudra_cdac5_side wp=0.42 wn=0.42
+Xsxn bxn 0 0 vdda vrefp vrefn vdda 0 kaudra_cdac5_side wp=0.42 wn=0.42
+Vrp vrp_s 0 {vrefp}
+Rrp vrp_s vrefp {rref}
+Vrn2 vrn_s 0 {vrefn}
+Rrn vrn_s vrefn {rref}
+
+* steps held under 15 ps: longer ones stop at a stage-2 sampling edge
+.tran 20p 300n 0 15p
 .save v(op) v(on)
 .control
 run

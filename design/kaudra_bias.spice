@@ -1,5 +1,5 @@
 .subckt kaudra_bias vdda vbn vbp vbc vbpc vctref vrref vss
-+ rgm=80 rsr=360 rnc=720 rpc=540 rr1=362 rr2=500
++ rgm=80 rsr=330 rnc=700 rpc=540 rr1=320 rr2=500
 
 * constant-gm core
 * ng runs at the input pair's current density (same L), so the pair's gm
@@ -18,7 +18,7 @@ XMS2 su ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=
 XMS3 pg su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * tail gate
-* ten tail fingers in series: a tenth of one finger's current, same narrow-width shift
+* fifteen tail fingers in series: a fifteenth of one finger's current, same narrow-width shift
 XMP3 vbn pg vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNT0 vbn vbn mnt1 vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMNT1 mnt1 vbn mnt2 vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -29,9 +29,14 @@ XMNT5 mnt5 vbn mnt6 vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58
 XMNT6 mnt6 vbn mnt7 vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMNT7 mnt7 vbn mnt8 vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMNT8 mnt8 vbn mnt9 vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMNT9 mnt9 vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMNT9 mnt9 vbn mnt10 vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMNT10 mnt10 vbn mnt11 vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMNT11 mnt11 vbn mnt12 vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMNT12 mnt12 vbn mnt13 vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMNT13 mnt13 vbn mnt14 vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMNT14 mnt14 vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* load gate, ten load fingers in series
+* load gate, fifteen load fingers in series
 XMN3 vbp ng vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPL0 vbp vbp mpl1 vdda sky130_fd_pr__pfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPL1 mpl1 vbp mpl2 vdda sky130_fd_pr__pfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -42,7 +47,12 @@ XMPL5 mpl5 vbp mpl6 vdda sky130_fd_pr__pfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16
 XMPL6 mpl6 vbp mpl7 vdda sky130_fd_pr__pfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPL7 mpl7 vbp mpl8 vdda sky130_fd_pr__pfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPL8 mpl8 vbp mpl9 vdda sky130_fd_pr__pfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMPL9 mpl9 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPL9 mpl9 vbp mpl10 vdda sky130_fd_pr__pfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPL10 mpl10 vbp mpl11 vdda sky130_fd_pr__pfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPL11 mpl11 vbp mpl12 vdda sky130_fd_pr__pfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPL12 mpl12 vbp mpl13 vdda sky130_fd_pr__pfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPL13 mpl13 vbp mpl14 vdda sky130_fd_pr__pfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPL14 mpl14 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * top-plate level: pair replica above the tails' headroom
 XMP4 vctref pg vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

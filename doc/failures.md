@@ -217,7 +217,7 @@ and the reference buffers precharge VCM and VR. No bench uses initial
 conditions now (adc_dc prints the floating nodes' level error at the end of
 the reset, 0.02 to 0.37 mV).
 
-**VR droops under the conversions' charge (open).** Symptom: VR fell from
+**VR droops under the conversions' charge.** Symptom: VR fell from
 0.90 to 0.75 V over the 17 frames of ra_gain (tt), and the benches' figures
 moved from frame to frame while it settled. Cause, measured with current
 probes on a copy of the core (tt): VR supplies about 80 fC a conversion, most
@@ -227,9 +227,13 @@ about 0.1 V below VR because the outputs' common mode rises about 0.1 V while
 amplifying; a 250 kOhm divider cannot hold that. A divider four times stiffer
 held VR at 0.84 V but bought only 0.1 of gain (record of attempts, attempt 5).
 Fix: VR and VCM come from buffers
-(kaudra_refbuf) of 2.5 kOhm output resistance at tt. VR still moves about
-10 mV over the sweep, most of it in the first frames after the reset
-(pending, row vr_drift). On the way, a bench trap: bench_ctrl held every stage-2 bit at 0,
+(kaudra_refbuf). With 2.5 kOhm of output resistance VR still moved 10 mV
+over the sweep: the buffer sources nothing during the reset and 3.4 uA once
+conversions run, and its precharged level sat 5 mV above its normal one. The
+VR buffer's output ratio and decoupling are now doubled (1.35 kOhm at tt) and
+its pull-down is cut to a third of a unit, so it is balanced at zero load and
+the precharged and loaded levels agree within 0.7 mV; vr_drift_mv reads 5.2
+to 8.6 over the nine points (ra_gain on the schematic amplifier, 2026-12-23). On the way, a bench trap: bench_ctrl held every stage-2 bit at 0,
 which drove the top plates 0.3 V below ground each frame; it now holds the
 first trial (d4 = 1).
 
@@ -267,8 +271,15 @@ the reset followed 100 ns of tracking with tp1 high, and at ss_cold the
 booster's gate line did not cross VCT + 0.5 V in that frame. Fix: the supply
 steps and the reads move one frame later (25 to 56 ps).
 
-**Buffers' precharge slow at ss_cold (open).** Symptom: VR and VCT were
-153 mV from their levels at the end of a 200 ns reset after a supply ramp at
-ss_cold (refbuf_stab), once the bench took the buffers' inputs from
-kaudra_bias instead of stand-in dividers. Cause: the constant-gm bias starts
-slowly at -40 C and the reference inputs follow it. Fix: open.
+**Buffers' precharge slow at ss_cold.** Symptom: VCT was 153 mV from its
+level at the end of a 200 ns reset after a supply ramp at ss_cold
+(refbuf_stab), VR 0.4 mV. Cause: the constant-gm core did not start until
+85 ns, because its start-up pull-up (three l=8 PMOS in series) was too weak
+against XMS2, whose gate the ramp had coupled to 0.33 V. With the core started
+early, VCT still missed by 56 mV: under the twentyfold precharge at -40 C the
+VCM buffer's mirror load needed 1.28 V of source-gate voltage, so its
+feedback-side input device sat in triode. Fix: one l=12 pull-up in the
+start-up (the core starts 14 to 23 ns into the ramp), and the VCM buffer's
+mirror doubled in width with its output ratio doubled. reset_error_mv is 2.8 /
+3.5 / 3.1 at tt / ss_cold / ff_hot (refbuf_stab runs of 2026-12-23, branch
+work merged as 87ad713).
