@@ -69,7 +69,7 @@ XMtn xn bst1 vct 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 
 * amplifier
 Xbsr vbl bst rst vdda 0 kaudra_bootstrap
-Xrat amp rst ampd ampb ampc rstb vdda 0 kaudra_ratiming
+Xrat amp rst vdda ampd ampb ampc rstb vdda 0 kaudra_ratiming
 Xra xp xn op on vr rst rstb ampd ampb ampc bst vbn vbp vbc vbpc vdda 0 kaudra_resamp
 
 * stage-2 arrays, top plates on VR, and the bus switches

@@ -22,7 +22,7 @@ Xcmp1 xn xp clk_c1 cmp1 cmp1b rdy1 vdda vss kaudra_comparator
 * residue amplifier and its bias
 Xbias vdda vbn vbp vbc vbpc vctref vrref vss kaudra_bias
 Xbsra vbl bstra ra_rst vdda vss kaudra_bootstrap
-Xrat ra_amp ra_rst ampd ampb ampc rstb vdda vss kaudra_ratiming
+Xrat ra_amp ra_rst rst_n ampd ampb ampc rstb vdda vss kaudra_ratiming
 Xra xp xn op on vr ra_rst rstb ampd ampb ampc bstra vbn vbp vbc vbpc vdda vss kaudra_resamp
 
 * stage 2

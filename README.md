@@ -117,7 +117,7 @@ everything that failed stands in `signoff/pending`.
 | design/kaudra_cdac4.spice | stage-1 CDAC, 8-4-2-1-1 units of 4 x 4 um MIM a side, bottom-plate sampling, half-LSB shift; input switches in switched p-wells | xp xn inp inn bstp bstn vrefp vrefn vcm bstcm samp tp d3 d2 d1 d0 shift sampd vdda vss (`vcm` carries VCT) |
 | design/kaudra_comparator.spice | StrongARM with NOR RS latch and a ready flag held through reset | inp inn clk outp outn rdy vdd vss |
 | design/kaudra_resamp.spice | capacitively degenerated dynamic residue amplifier on a floating reservoir, the drawn cell | inp inn outp outn vr rst rstb ampd ampb ampc bst vbn vbp vbc vbpc vdda vss |
-| design/kaudra_ratiming.spice | the amplifier's clocks (delayed amp, complements, compensation clock) | amp rst ampd ampb ampc rstb vdda vss |
+| design/kaudra_ratiming.spice | the amplifier's clocks (delayed amp, complements, compensation clock) | amp rst rst_n ampd ampb ampc rstb vdda vss |
 | design/kaudra_bias.spice | constant-gm bias with a res_high_po resistor, start-up, cascode gates, VCT and VR reference levels | vdda vbn vbp vbc vbpc vctref vrref vss |
 | design/kaudra_refbuf.spice | two-stage buffers of VR and VCT, precharged while rst_n is low | vrref vctref rst_n vr vct vdda vss |
 | design/kaudra_vcm.spice | level of the boosters that switch VCT and VR (0.45 VDDA) | vdda vbl vss |

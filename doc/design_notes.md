@@ -122,8 +122,13 @@ current with the step.
 
 kaudra_ratiming makes ampd (amp delayed, so the current paths open after the
 reset switches are off and close about 2.5 ns after amp falls, once stage 2
-has sampled), ampb, ampc and rstb. It is a leaf cell of its own so that the
-drawn cell holds only the amplifier's analog devices.
+has sampled), ampb, ampc and rstb. rstb is also held low while rst_n is low,
+so the reservoir is already charged at the operating point. Otherwise it
+floats there (the logic's outputs are still low), and its first recharge
+couples about 0.15 of rtop's rise into vbp through the loads' gates, which
+the load replica takes about 0.65 us to remove at ss_cold. It is a leaf
+cell of its own so that the drawn cell holds only the amplifier's analog
+devices.
 
 ## Bias (kaudra_bias)
 
