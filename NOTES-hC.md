@@ -63,13 +63,17 @@ amplification XP - XN is +0.030 V (extracted) and +0.0003 V (schematic),
 where the +1.3 V point gives -0.147 V, and their common mode is 1.154 V and
 1.116 V against 1.060 V in every other frame. In the next frame the common
 mode is still 1.108 V and 1.081 V, which raises the pair's sources and
-leaves dp - sp at 56 mV, so the gain of that conversion is 5.8. The cause is
-in the stage-1 array or its switches at ss_cold, not in the amplifier's
-layout. Not fixed here.
+leaves dp - sp at 56 mV, so the gain of that conversion is 5.8. The residue
+is already wrong when amplification starts, so it is lost on the stage-1
+top plates before the amplifier acts, with either amplifier netlist. During the -1.3 V conversion xn reaches 1.94 V and xp 1.59 V
+(VDDA 1.62 V), against at most 1.61 V at +1.3 V, so charge may leave the top
+plates through a forward-biased junction or switch. That was not checked,
+and nothing was changed for it.
 
 ## Attempts
 
-All runs are adc_dc at ss_cold (ss, 1.62 V, -40 C), full length (2.08 us).
+All runs are adc_dc with the extracted amplifier at ss_cold (ss, 1.62 V,
+-40 C) unless a row says otherwise, full length (2.08 us).
 Debug decks are copies of signoff's run.sp with extra `.save` lines and
 `write`, run with `ngspice -b` and signoff's start-up file
 (`SPICE_USERINIT_DIR=<run>/spice`), in /work/scratch/hC-runs/dbg.
@@ -83,6 +87,10 @@ Debug decks are copies of signoff's run.sp with extra `.save` lines and
 | 5 | XCP (VBP decoupling) as a PMOS capacitor to VDDA, same size | dbg/ext_pcap.sp (kaudra_bias edited in a copy of cells.spice) | 6 6, 42 43, 68 68, 101 101, 124 125, 130 130, 188 189, 250 252; 255, 22, 115 | 5, 2, 758 |
 | 6 | stiffer VBP: replica current and width four times (XMN3 w = 1.68, XMPL* w = 32) and XCP as a PMOS capacitor to VDDA | dbg/ext_v5.sp | 4 3, 46 46, 65 65, 100 100, 127 127, 128 128, 189 191, 250 252; 255, 22, 114 | 2, 2, 158 |
 | 7 | rstb held low while rst_n is low (kaudra_ratiming, kaudra_core) | dbg/ext_v4.sp | 3 3, 46 46, 65 65, 100 100, 126 126, 129 129, 189 190, 250 252; 255, 22, 115 | 2, 2, 158 |
+| 8 | attempt 7 in the design files of branch hC | `signoff sim signoff/kaudra.toml adc_dc --corner ss_cold -j 1 --out /work/scratch/hC-runs/fix_ss` | 3 3, 46 46, 65 65, 100 100, 126 126, 129 129, 189 190, 250 252; 255, 22, 115 | 2, 2, 158 (dc_corners, wakeup and reset_levels met, overrange missed) |
+| 9 | same, at tt | same with `--corner tt --out /work/scratch/hC-runs/fix_tt` | 3 3, 46 46, 65 65, 100 100, 127 127, 129 129, 191 191, 252 252; 255, 0, 127 | 1, 0, 158 |
+| 10 | same, at ff_hot | same with `--corner ff_hot --out /work/scratch/hC-runs/fix_ff` | 4 4, 46 46, 65 65, 101 101, 126 126, 129 129, 190 190, 252 252; 255, 0, 126 | 1, 0, 158 |
+| 11 | block bench with rst_n tied to VDDA | `signoff sim signoff/kaudra_resamp.toml ra_block --corner tt --samples 0 -j 1 --out /work/scratch/hC-runs/fix_block_tt` | block_gain 8.080 (met), offset_mv -1.03 | - |
 
 Attempt 5 leaves VBP 0.137 V high at the first amplification and makes it
 return more slowly. Attempt 6 is not proposed: it costs 4.6 uA of VDDA at
@@ -91,5 +99,18 @@ ss_cold (80.6 against 76.0 uA mean over 1 to 2 us), moves VBP's level from
 the design notes reject for the supply-step row. Attempt 7 changes nothing
 after the reset: its VDDA current (76.0 uA) and per-frame levels equal those
 of the `.ic` run.
-| 8 | attempt 7 in the design files of branch hC | `signoff sim signoff/kaudra.toml adc_dc --corner ss_cold -j 1 --out /work/scratch/hC-runs/fix_ss` | 3 3, 46 46, 65 65, 100 100, 126 126, 129 129, 189 190, 250 252; 255, 22, 115 | 2, 2, 158 (dc_corners, wakeup and reset_levels met, overrange missed) |
-| 9 | same, at tt | same with `--corner tt --out /work/scratch/hC-runs/fix_tt` | 3 3, 46 46, 65 65, 100 100, 127 127, 129 129, 191 191, 252 252; 255, 0, 127 | 1, 0, 158 |
+
+With the change, the tt and ff_hot codes (attempts 9 and 10) equal those of
+the CI run of 351ba0a in the README, and the block gain at tt equals the
+README's 8.08.
+
+## Not run
+
+ra_gain, ra_offset, power, samp_delay and ra_order with the change; any
+mismatch sample; the supply points of the rows (`--at vdd=...`); the
+crossing corners; `signoff run` on either configuration. Why the extracted
+reservoir settles at 0.187 V and the schematic one at 0.537 V at the
+operating point was not traced beyond noting that nothing but leakage and
+the solver's conductances hold the reservoir there. The layout script was
+not changed, so DRC and LVS were not rerun (the ra_block run of attempt 11
+extracted the unchanged layout).
