@@ -70,6 +70,24 @@ top plates before the amplifier acts, with either amplifier netlist. During the 
 plates through a forward-biased junction or switch. That was not checked,
 and nothing was changed for it.
 
+## Separate failure: supply_step at ss_cold is mostly a first-frame offset
+
+Symptom. ra_supply at ss_cold gives shift_lsb 2.67 with the extracted
+amplifier (2.668 with the change of attempt 7 too). Cause (seen, not
+traced). The reference frame 1 is not like the frames after it. With the
+supply steps removed from a copy of the deck (ds = 0), shift_lsb is still
+2.07 and ref_drift_lsb 1.63. In frame 1 the stage-1 top plates' common mode
+at the start of amplification is 0.949 V, and in frames 2 to 12 it is 1.083
+to 1.089 V. The pair's drains then sit 131 mV above its sources in frame 1
+and 57 to 62 mV in the others, and OP - ON at the read moves from -0.719 V
+(frame 1) to -0.592 V (frame 6) with no step at all. VBP moves only from
+0.294 to 0.302 V over the twelve frames. The steps themselves add at most
+0.6 LSB (frame 5: 2.67 against 2.08 LSB without the step). The low common
+mode of frame 1 points to the level of VCT at the end of the reset (the
+buf_precharge row, 152.8 mV at ss_cold in the README), which was not
+checked. The decks are /work/scratch/hC-runs/sup/step.sp and nostep.sp
+(copies of the run of attempt 12 with inner nodes saved).
+
 ## Attempts
 
 All runs are adc_dc with the extracted amplifier at ss_cold (ss, 1.62 V,
@@ -91,6 +109,7 @@ Debug decks are copies of signoff's run.sp with extra `.save` lines and
 | 9 | same, at tt | same with `--corner tt --out /work/scratch/hC-runs/fix_tt` | 3 3, 46 46, 65 65, 100 100, 127 127, 129 129, 191 191, 252 252; 255, 0, 127 | 1, 0, 158 |
 | 10 | same, at ff_hot | same with `--corner ff_hot --out /work/scratch/hC-runs/fix_ff` | 4 4, 46 46, 65 65, 101 101, 126 126, 129 129, 190 190, 252 252; 255, 0, 126 | 1, 0, 158 |
 | 11 | block bench with rst_n tied to VDDA | `signoff sim signoff/kaudra_resamp.toml ra_block --corner tt --samples 0 -j 1 --out /work/scratch/hC-runs/fix_block_tt` | block_gain 8.080 (met), offset_mv -1.03 | - |
+| 12 | attempt 7, supply step bench | `signoff sim signoff/kaudra.toml ra_supply --corner ss_cold -j 1 --out /work/scratch/hC-runs/fix_supply_ss` | shift_lsb 2.668, ref_drift_lsb 1.629, gain_estimate 6.51 (row supply_step missed) | - |
 
 Attempt 5 leaves VBP 0.137 V high at the first amplification and makes it
 return more slowly. Attempt 6 is not proposed: it costs 4.6 uA of VDDA at
@@ -112,5 +131,5 @@ crossing corners; `signoff run` on either configuration. Why the extracted
 reservoir settles at 0.187 V and the schematic one at 0.537 V at the
 operating point was not traced beyond noting that nothing but leakage and
 the solver's conductances hold the reservoir there. The layout script was
-not changed, so DRC and LVS were not rerun (the ra_block run of attempt 11
-extracted the unchanged layout).
+not changed and DRC was not rerun. The ra_block run of attempt 11 extracted
+the unchanged layout, and its LVS matched uniquely.
