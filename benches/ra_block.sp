@@ -75,7 +75,7 @@ Xcmp1 xn xp 0 c1p c1n c1r vdda 0 kaudra_comparator
 
 * amplifier
 Xbsr vbl bst rst vdda 0 kaudra_bootstrap
-Xrat amp rst vdda ampd ampb ampc rstb vdda 0 kaudra_ratiming
+Xrat amp rst rst_n ampd ampb ampc rstb vdda 0 kaudra_ratiming
 Xra xp xn op on vr rst rstb ampd ampb ampc bst vbn vbp vbc vbpc vdda 0 kaudra_resamp
 
 * stage-2 arrays, top plates on VR, and the bus switches
