@@ -248,21 +248,33 @@ settle first; ra_supply compares each step frame with the mean of the frames
 before and after it. The settling itself is slow because VR and VCM are
 dividers with microsecond time constants (open, with VR above).
 
-**The extracted amplifier fails at ss_cold (open).** Symptom: in the whole
-run, with the amplifier simulated from its extraction, adc_dc at ss_cold
-coded the eight points with up to 6 LSB of error, took 1.66 us to give its
-first right code after the reset, and ra_supply read 2.73 LSB there. With the
-schematic amplifier the same points were within 2 LSB and the wake-up took
-158 ns. At tt and ff_hot the extraction gives 1 LSB. Cause: not traced. The
-extraction adds about 70 fF from each source to VSS and 8% to CS, and the
-reservoir's level settles over several conversions where the load and tail
-currents match, so a slow drift at the slow corner is suspected, not shown.
+**The extracted amplifier fails at ss_cold.** Symptom: in the whole
+converter at ss_cold the extracted amplifier gave 6 LSB on the DC points and
+a wake-up of 1658 ns, where the schematic gave 2 LSB and 158 ns. Cause, from
+the inner nodes of both netlists frame by frame: at the operating point the
+logic does not yet drive ra_rst, so the reservoir's switches are both off and
+rtop floats (0.19 V in the extraction, 0.54 V in the schematic). The first
+reset charges rtop to VDDA, and the loads' gate capacitance carries about
+0.15 of that step into VBP, which rests at 0.29 V but stood at 0.50 V at the
+first amplification and came back with a time constant of about 0.65 us (at
+ss_cold only the replica's 0.8 uA holds it). With the loads weak, the output
+common mode fell to 0.55 V and the pair's drain sat 19 mV above its source,
+so the first conversions had almost no gain. The extraction's parasitics are
+not the cause; its reservoir merely starts lower. Fix: kaudra_ratiming takes
+RST_N, and rstb is low while ra_rst is high or RST_N is low, so the reservoir
+is charged at the operating point and through the reset. With the fix,
+adc_dc at ss_cold reads 2 LSB and 158 ns on the extraction (run of
+2026-12-23 on the work branch hC, before the bias change of attempt 17).
 
 **Over-range at ss_cold (open).** Symptom: -1.3 V coded 7 (schematic) or 22
 (extraction) instead of 0, and the code-127 point after it was off by 6 to
-12 LSB (adc_dc, ss_cold). With waveforms saved, both stage-1 top plates
-reached one level within 2 ns of the start of amplification in the -1.3 V
-frame, and the amplifier then saw no residue. Cause: not found.
+12 LSB (adc_dc, ss_cold). With waveforms saved, the residue is already wrong
+when amplification starts (xp - xn is +0.03 V where about +0.14 V is due), and
+during that conversion xn rises to 1.94 V with VDDA at 1.62 V, so the top
+plate's junctions conduct and charge is lost. The top plates' common mode
+stays high into the next conversion, whose gain falls to 5.8. It happens with
+either amplifier netlist and with the reservoir charged. Cause in stage 1 not
+traced further.
 
 **samp_delay read the first frame after the reset.** Symptom: the sampling
 instant's supply sensitivity read 116 ps at tt and 100000 ps at ss_cold once
