@@ -1,8 +1,4 @@
 KAUDRA adc_dc: the whole converter on eight DC points, over-range and recovery
-* Frame n (100 ns) samples at c2 rising and its code is read at 70 ns into
-* frame n+1. Frame 0 is the reset, RST_N low to 105 ns; frames 1..16 hold the
-* centres of codes 3, 47, 64, 100, 127, 128, 191, 252 two conversions each,
-* 17 is +1.3 V, 18 is -1.3 V, 19 the centre of code 127 again.
 .include $ROOT/design/kaudra_core.spice
 
 * supplies, references behind rref, the signal behind rsig

@@ -1,9 +1,5 @@
 .subckt bench_ctrl vddd sample1 tp1 d13 d12 d11 d10 shift ra_rst ra_amp samp2 tp2
 + d24 d23 d22 d21 d20 clk_c1 clk_c2 rst_n b3=1 b2=0 b1=0 b0=0
-* Frame 0 is the reset state of kaudra_ctrl, released 5 ns into it as the
-* whole-converter benches do; conversions start with frame 1. Stage 1 runs
-* its four trials towards the fixed code b3..b0 in every frame, and stage 2
-* stays at its first trial so that its top plates sit within a residue of VR.
 .param te = {tedge}
 .param tw = {12.5n - tedge}
 * windows of the conversions

@@ -1,10 +1,4 @@
 KAUDRA power: the whole converter converting a -1 dBFS near-Nyquist sine at typical
-* kaudra_core with kaudra_ctrl co-simulated as in adc_dc, frame 0 the reset,
-* then 16 conversions of a -1 dBFS sine at 2047/4096 of 10 MS/s. Power is
-* averaged over frames 1..16 for each supply and reference source, as |V * I|
-* so that a reference that sinks current is charged for it too. The logic
-* runs as an Icarus model and draws nothing from VDDD here: the post script
-* adds the routed netlist's power report to give total_mw.
 .include $ROOT/design/kaudra_core.spice
 
 Vdda vdda 0 {vdd}

@@ -176,8 +176,10 @@ Rrp vrp_s vrefp {rref}
 Vrn2 vrn_s 0 {vrefn}
 Rrn vrn_s vrefn {rref}
 
-* steps held under 15 ps: longer ones stop at a stage-2 sampling edge
-.tran 20p 300n 0 15p
+* gear with more iterations a step: the trapezoidal rule stops at a
+* stage-2 sampling edge that closes onto a far level
+.option method=gear itl4=100
+.tran 20p 300n
 .save v(op) v(on)
 .control
 run

@@ -1,11 +1,4 @@
 KAUDRA ra_supply: residue shift under a 100 mV supply step during amplification
-* kaudra_core with ideal control (bench_ctrl), frame 0 the reset. VDDA and
-* VDDD step together by +100 mV or -100 mV 2 ns into the amplification (c6)
-* and return 2.5 ns after stage 2 has sampled (c7 rising).
-* Frames at rho = +100 mV: 1 reference, 2 plain, 3 up, 4 plain, 5 down,
-* 6 plain; at rho = -100 mV the same from frame 7. A step frame and the plain
-* frame after it are compared with the reference frame, which has no step
-* next to it, so a step that leaves memory in the next frame is counted.
 .include $ROOT/design/kaudra_core.spice
 .include $ROOT/benches/bench_ctrl.spice
 

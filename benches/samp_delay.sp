@@ -1,6 +1,4 @@
 KAUDRA samp_delay: supply sensitivity of the stage-1 sampling instant (analog part)
-* frames at the corner supply, +50 mV and -50 mV, after a first conversion
-* that follows the reset
 .include $ROOT/design/kaudra_core.spice
 .include $ROOT/benches/bench_ctrl.spice
 

@@ -86,16 +86,29 @@ every corner and VDDA of 1.62, 1.8 and 1.98 V.
 prints `gain_up`, `gain_down` and `order_diff_pct`, so that a dependence of
 the output on the residue history shows as a difference of the two slopes.
 
-**ra_supply** steps VDDA and VDDD together by +-100 mV (tedge edges) during
-amplification, at two residues, in frames that stand apart from a reference
-frame with no step next to it. `shift_lsb` is the worst change of the
-residue, referred to the input.
+**ra_supply** steps VDDA and VDDD together by +100 mV or -100 mV (tedge
+edges) 2 ns into amplification (c6) and returns them 2.5 ns after stage 2
+has sampled (c7 rising). At rho = +100 mV frame 1 is the reference, 2 plain,
+3 stepped up, 4 plain, 5 stepped down and 6 plain; frames 7 to 12 repeat
+this at rho = -100 mV. Each stepped frame and the plain frame after it are
+compared with the reference frame, which has no step next to it, so a step
+that leaves memory in the next frame is counted. `shift_lsb` is the worst
+change of the residue, referred to the input.
+
+The whole-converter benches with ideal control (`benches/bench_ctrl.spice`)
+hold RST_N low for the first 105 ns, so frame 0 is the reset state of
+kaudra_ctrl, as in the co-simulated benches. Stage 1 runs its four
+trials towards the fixed code b3..b0 in every frame, and stage 2 stays at its
+first trial so that its top plates sit within a residue of VR.
 
 **ra_block** (run as ra_offset in the models configuration) holds the amplifier alone
 between the stage-1 array's equivalent (16 units of 4 x 4 um a side with a
-boosted top-plate switch) and the stage-2 array's (16, 8, 4, 2, 1, 1 units
-of 2 x 2 um a side behind bus switches of the cell's sizes), with
-kaudra_bias, kaudra_ratiming and boosters. The residue is a step on the
+boosted top-plate switch and comparator 1 idle on the top plates) and the
+stage-2 array's (16, 8, 4, 2, 1, 1 units of 2 x 2 um a side behind bus
+switches of the cell's sizes, with the open reference switches of
+kaudra_cdac5 on the bottom plates), with kaudra_bias, kaudra_refbuf for VR
+and VCT, kaudra_ratiming and boosters. The top plates rejoin VCT together
+with the amplifier's reset, as in the core. The residue is a step on the
 stage-1 bottom plates. After a warm-up frame, frames of 50 ns take rho =
 +75, -37.5, 0, +37.5, -75 mV. `gain` is the least-squares slope,
 `offset_mv` the intercept referred to the input, and `x_settle` is read from
@@ -127,6 +140,9 @@ floating nodes' distance from VR and VCT at the end of the reset),
 VCT's spans.
 
 **power** converts a -1 dBFS sine near Nyquist for 16 conversions at tt and
-prints the average power of VDDA, VDDD, VREFP and VREFN (`analog_uw`). Its
+prints the average power of VDDA, VDDD, VREFP and VREFN (`analog_uw`), each
+as the mean of |V * I|, so a reference that sinks current is charged for it.
+The logic runs as an Icarus model and draws nothing from VDDD in this
+bench. Its
 post script adds the routed logic's power report once the logic's flow
 exists and prints `total_mw`.
