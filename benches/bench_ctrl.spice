@@ -16,10 +16,11 @@ Vtr tr 0 pulse(0 1 193.75n {te} {te} {31.25n - tedge} 100n)
 Vrs rs 0 pulse(0 1 193.75n {te} {te} {81.25n - tedge} 100n)
 Vam am 0 pulse(0 1 175n {te} {te} {tw} 100n)
 Vs2 s2 0 pulse(0 1 162.5n {te} {te} {25n - tedge} 100n)
-* reset windows: tracking to c2, amplifier reset to c6, stage-2 plates to c1
-Vzr zr 0 pwl(0 1 {112.5n} 1 {112.5n + te} 0)
-Vztr ztr 0 pwl(0 1 {125n} 1 {125n + te} 0)
-Vzrs zrs 0 pwl(0 1 {175n} 1 {175n + te} 0)
+* reset windows: tracking to c2, amplifier reset to c6, stage-2 plates to c1;
+* they rise 1 ns in, as the logic's outputs do, so the boosters see an edge
+Vzr zr 0 pwl(0 0 1n 0 {1n + te} 1 {112.5n} 1 {112.5n + te} 0)
+Vztr ztr 0 pwl(0 0 1n 0 {1n + te} 1 {125n} 1 {125n + te} 0)
+Vzrs zrs 0 pwl(0 0 1n 0 {1n + te} 1 {175n} 1 {175n + te} 0)
 Vzn zn 0 pwl(0 1 {105n} 1 {105n + te} 0)
 Bn rst_n 0 V = v(vddd) * (1 - v(zn))
 

@@ -4,7 +4,6 @@ KAUDRA ra_block: residue amplifier alone between the stage-1 and stage-2 arrays
 .include $ROOT/design/kaudra_bootstrap.spice
 .include $ROOT/design/kaudra_refbuf.spice
 .include $ROOT/design/kaudra_comparator.spice
-.include $ROOT/design/kaudra_cdac5.spice
 
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
@@ -158,27 +157,39 @@ XC2n0_0 vr b0n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XMixn bxn bst2n on 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XC2nx_0 vr bxn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
-* reference switches of the stage-2 groups, open
-Xs4p b4p 0 0 vdda vrefp vrefn vdda 0 kaudra_cdac5_side wp=2 wn=1
-Xs3p b3p 0 0 vdda vrefp vrefn vdda 0 kaudra_cdac5_side wp=1 wn=0.5
-Xs2p b2p 0 0 vdda vrefp vrefn vdda 0 kaudra_cdac5_side wp=0.5 wn=0.42
-Xs1p b1p 0 0 vdda vrefp vrefn vdda 0 kaudra_cdac5_side wp=0.42 wn=0.42
-Xs0p b0p 0 0 vdda vrefp vrefn vdda 0 kaudra_cdac5_side wp=0.42 wn=0.42
-Xsxp bxp 0 0 vdda vrefp vrefn vdda 0 kaudra_cdac5_side wp=0.42 wn=0.42
-Xs4n b4n 0 0 vdda vrefp vrefn vdda 0 kaudra_cdac5_side wp=2 wn=1
-Xs3n b3n 0 0 vdda vrefp vrefn vdda 0 kaudra_cdac5_side wp=1 wn=0.5
-Xs2n b2n 0 0 vdda vrefp vrefn vdda 0 kaudra_cdac5_side wp=0.5 wn=0.42
-Xs1n b1n 0 0 vdda vrefp vrefn vdda 0 kaudra_cdac5_side wp=0.42 wn=0.42
-Xs0n b0n 0 0 vdda vrefp vrefn vdda 0 kaudra_cdac5_side wp=0.42 wn=0.42
-Xsxn bxn 0 0 vdda vrefp vrefn vdda 0 kaudra_cdac5_side wp=0.42 wn=0.42
+* reference switches of the stage-2 groups, held open
+XMRp4p b4p vdda vrefp vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRn4p b4p 0 vrefn 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRp3p b3p vdda vrefp vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRn3p b3p 0 vrefn 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMRp2p b2p vdda vrefp vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMRn2p b2p 0 vrefn 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRp1p b1p vdda vrefp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRn1p b1p 0 vrefn 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRp0p b0p vdda vrefp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRn0p b0p 0 vrefn 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRpxp bxp vdda vrefp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRnxp bxp 0 vrefn 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRp4n b4n vdda vrefp vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRn4n b4n 0 vrefn 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRp3n b3n vdda vrefp vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRn3n b3n 0 vrefn 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMRp2n b2n vdda vrefp vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMRn2n b2n 0 vrefn 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRp1n b1n vdda vrefp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRn1n b1n 0 vrefn 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRp0n b0n vdda vrefp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRn0n b0n 0 vrefn 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRpxn bxn vdda vrefp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRnxn bxn 0 vrefn 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Vrp vrp_s 0 {vrefp}
 Rrp vrp_s vrefp {rref}
 Vrn2 vrn_s 0 {vrefn}
 Rrn vrn_s vrefn {rref}
 
-* gear with more iterations a step: the trapezoidal rule stops at a
-* stage-2 sampling edge that closes onto a far level
-.option method=gear itl4=100
+* gear, more iterations a step and tighter charge and current tolerances:
+* without them the run stops at a stage-2 sampling edge onto a far level
+.option method=gear itl4=100 chgtol=1e-16 abstol=1e-13
 .tran 20p 300n
 .save v(op) v(on)
 .control

@@ -105,8 +105,8 @@ first trial so that its top plates sit within a residue of VR.
 between the stage-1 array's equivalent (16 units of 4 x 4 um a side with a
 boosted top-plate switch and comparator 1 idle on the top plates) and the
 stage-2 array's (16, 8, 4, 2, 1, 1 units of 2 x 2 um a side behind bus
-switches of the cell's sizes, with the open reference switches of
-kaudra_cdac5 on the bottom plates), with kaudra_bias, kaudra_refbuf for VR
+switches of the cell's sizes, with the reference switch devices of
+kaudra_cdac5 held open on the bottom plates), with kaudra_bias, kaudra_refbuf for VR
 and VCT, kaudra_ratiming and boosters. The top plates rejoin VCT together
 with the amplifier's reset, as in the core. The residue is a step on the
 stage-1 bottom plates. After a warm-up frame, frames of 50 ns take rho =
