@@ -98,7 +98,8 @@ of the unit of the stage-2 array, which is the load CL, the ratio holds over
 the cap corners. The unit count is centred on the extracted block, whose
 wiring adds about 8% to CS.
 
-The tails (eight fingers of 5/2 um a side, gate vbn fixed against VSS) sit
+The tails (eight fingers of 5/2 um a side, gate vbn fixed against VSS, about
+128 uA a side at tt) sit
 directly on the reservoir's bottom plate rbot, so they need no switch.
 During reset both sources and rbot are at VSS and the tails carry no
 current. The pair's drains reach the outputs through NMOS drain switches
@@ -135,12 +136,17 @@ devices.
 A constant-gm generator (beta multiplier, K = 4) whose reference device has
 the pair's length and current density, so the pair's gm follows 1/R. R is a
 res_high_po resistor, whose temperature coefficient ngspice applies. The
-replicas of the tails and loads are ten real fingers in series, so the
+replicas of the tails and loads are fifteen real fingers in series, so each
+tail or load finger carries fifteen times the reference current and the
 narrow-width shift matches. With single narrow replicas the load current came
-out at 0.42 to 0.65 of the tail current. A weak chain of long PMOS devices
-starts the generator. The cell also gives the cascode gates, the stage-1
-top-plate level vctref (a pair replica above the tails' headroom, 0.92 to
-1.09 V) and vrref (0.58 VDDA).
+out at 0.42 to 0.65 of the tail current. One long PMOS (l = 12 um) starts the
+generator within 25 ns of a supply ramp. The cell also gives the cascode
+gates, the stage-1 top-plate level vctref (a pair replica above the tails'
+headroom) and vrref (0.61 VDDA). The tail current, vctref, the cascode gate
+and vrref were set on the block bench at the nine points (record of
+attempts, row gain, attempt 17): a lower vctref widens the output window but
+leaves the tails without saturation at ff_hot, where the gain then grows with
+time instead of settling to the capacitor ratio.
 
 ## Reference buffers (kaudra_refbuf)
 

@@ -54,6 +54,38 @@ mismatch coefficient, not yet split by simulation): the pair gives about
 over the 12.5 ns window, with the tails near weak inversion. Fix: open (record
 of attempts, row offset).
 
+**Block bench kinder than the core.** Symptom: the block bench read 8.08 at
+tt where the whole core read 5 to 27% less (record of attempts, row gain,
+attempt 13). Cause, from the top plates and the outputs saved in both: the
+bench's top plates rejoined VCT 1.25 ns after the amplifier's reset, when the
+reset had already kicked them down, so VCT sagged to 0.94 V where the core's
+buffered VCT holds 1.01 V; 65 mV more top-plate level costs 6.6% of gain
+(the pair's drain-source voltage shrinks). The bench also lacked comparator
+1's inputs on the top plates (2.5%) and the stage-2 reference switches on the
+bottom plates (1%). Fix: ra_block takes its levels from kaudra_refbuf, its top
+plates rejoin VCT with the reset as in the core, and it holds comparator 1
+and the reference switch devices. It now reads within 0 to 5% of the core at
+tt and ss_cold (attempt 16); at ff_hot the core is still 15% lower (open).
+
+**First conversion after the reset differs (open).** Symptom: ra_supply read
+0.65 LSB at tt, where the stepped frames differ from their plain neighbours
+by about 0.1 LSB; its reference frame, the first conversion after the reset,
+reads 38 mV of output apart from the second. Cause, from the amplifier's
+nodes saved in a copy of the bench without steps (tt): the cascode sources cp
+and cn are not reset. After a conversion they hold about 0.81 V into the next
+one, but after the long reset the cascodes pull them up to 1.04 V, so the
+first amplification starts from another charge on them. Fix: open (a reset of
+cp and cn to a fixed level every conversion, in the drawn cell).
+
+**Bench traps (bench_ctrl, ra_block).** bench_ctrl held ra_rst, tp1, tp2 and
+samp2 high from the operating point, so their boosters never saw an edge and
+never charged: the amplifier's outputs sat at 0.99 V instead of VR through
+the reset. The co-simulated logic's outputs are low at the operating point
+and rise 1 ns in; bench_ctrl now does the same. ra_block stopped with
+"timestep too small" in a stage-2 booster at a sampling edge that closes onto
+a far level (three of nine points); it now runs gear with more iterations a
+step and tighter charge and current tolerances.
+
 ## Comparator (kaudra_comparator)
 
 **Two nodes with one name.** Symptom: in reset the operating point had the
