@@ -99,7 +99,7 @@ the cap corners. The unit count is centred on the extracted block, whose
 wiring adds about 8% to CS.
 
 The tails (eight fingers of 5/2 um a side, gate vbn fixed against VSS, about
-128 uA a side at tt) sit
+100 uA a side at tt) sit
 directly on the reservoir's bottom plate rbot, so they need no switch.
 During reset both sources and rbot are at VSS and the tails carry no
 current. The pair's drains reach the outputs through NMOS drain switches
