@@ -52,14 +52,14 @@ results, and figures without a run named come from it.
      - Pair cannot meet settling, Miller loss and offset together
      - Miller loss inside the ratio; offset on a block bench
      - Rows offset, block_offset, gain_nominal on one sizing
-     - Pending: offset 3.23 mV on the extraction (2.71 mV on the schematic);
-       gain pending
+     - Pending: offset 3.45 mV on the extraction with the block deck that
+       holds the reference buffers; gain pending
    * - R7
      - The reset cleared only the outputs, so CS kept charge from the trials
      - Reset shorts CS and holds both sources at VSS, static during the trials
      - ra_gain drives four real trials before each amplification; adc_dc
-     - Met at tt and ff_hot; dc_corners pending at ss_cold on the extracted
-       amplifier
+     - Met: dc_corners within 1 LSB at the three corners on the extracted
+       amplifier once the reservoir is charged through the reset
    * - R8
      - No control for stage-2 sampling or the booster's complement
      - ``samp2`` in kaudra_ctrl; boosters make their own complement
@@ -76,22 +76,26 @@ results, and figures without a run named come from it.
        the floating reservoir, constant-gm bias, CS centred on the block
      - ra_gain at nine points (rows gain, gain_nominal); ra_block (row
        block_gain, extracted)
-     - Open: the extracted block is within 6% at every corner (7.67 to 8.30),
-       the whole core 5 to 30% lower; pending with its record of attempts
+     - Open: gain_nominal met at 4 of 9 points (6.49 to 8.26); the block
+       bench now holds what the core puts on the amplifier and reads 0 to 5%
+       above the core at tt and ss_cold, 15% at ff_hot; pending with its
+       record of attempts (17)
    * - R11
      - VR follows the residue history (0.92 to 0.75 V over a sweep)
      - VR and VCM from buffers (kaudra_refbuf) with a stability bench
      - ra_order (row gain_order), ra_gain ``vr_drift_mv`` (row vr_drift),
        refbuf_stab (row buf_pm)
-     - gain_order met (0.045%); buf_pm met (66 to 69 deg); vr_drift pending
-       (10.5 to 16.7 mV)
+     - gain_order met (1.0%, the first conversion after the reset differs);
+       buf_pm met (60 to 68 deg); vr_drift met (5.7 to 8.9 mV)
    * - R12
      - A lower gate level or a kicked reservoir moves the window without
        widening it
      - VCT from a replica of the pair's Vgs plus the tails' headroom; only a
        reservoir taller than VDDA widens the window
      - ra_gain prints ``res_height_v``, ``tail_vds_v`` and the window's edges
-     - Reservoir above VDDA not yet simulated (record of attempts)
+     - Reservoir above VDDA simulated (record of attempts, attempt 15):
+       7.62 over +-150 mV at ss_cold 1.62 V, but 2.15 V across devices at
+       1.8 V and 139 to 232 uW more; not adopted
    * - R13
      - Redundancy sum does not close at ss_cold, 1.62 V
      - Comparator 1 offset at most 8 mV at 3 sigma
@@ -118,8 +122,8 @@ results, and figures without a run named come from it.
      - Slow references and an undefined reset state
      - Reset state in kaudra_ctrl, buffer precharge, no initial conditions
      - adc_dc (rows reset_levels, wakeup), refbuf_stab (row buf_precharge)
-     - reset_levels met (at most 0.4 mV); wakeup 158 ns at tt and ff_hot,
-       pending at ss_cold; buf_precharge pending at ss_cold
+     - reset_levels met; wakeup met (158 ns at the three corners);
+       buf_precharge met (2.8 to 3.5 mV)
    * - S1
      - The comparator's reset could clear rdy before the routed logic
        captures it
