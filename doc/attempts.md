@@ -53,6 +53,7 @@ cascode), about 0.8 V. That is +-100 mV of residue at a gain of 8, where the
 | 3 | Same cell; the bench lets four frames settle and compares each step frame with the mean of its neighbours | whole signoff run in CI, 2026-12-23 | 0.14 tt, 0.15 ss_cold, 0.24 ff_hot | met, with little margin at ff_hot |
 | 4 | Redesigned amplifier (attempt 12 of row gain), load gate vbp and PMOS cascode gate decoupled to VDDA; the bench now starts from the reset state and compares each step frame with a reference frame that has no step next to it | `signoff sim signoff/kaudra.toml ra_supply --corner tt`, 2026-12-23 | 0.48 tt | missed: the loads sit on the floating reservoir, which does not follow VDDA during amplification, while their gates did, so a 100 mV step moved the loads' Vsg by 100 mV |
 | 5 | vbp and vbpc decoupled to VSS (8 NMOS capacitors of 10 x 10 um each) instead of VDDA, so their gates hold during a fast step as the reservoir does | `signoff sim signoff/kaudra.toml ra_supply --corner tt,ff_hot --schematic`, 2026-12-23 | 0.090 tt, 0.103 ff_hot | met |
+| 6 | Attempt 17 of row gain, the reservoir charged through the reset, and bench_ctrl's reset windows rising 1 ns in as the logic's do | `signoff sim signoff/kaudra.toml ra_supply --corner tt,ss_cold,ff_hot`, 2026-12-23 | 0.65 tt, 0.45 ss_cold, 0.61 ff_hot | missed: the stepped frames differ from their neighbours by about 0.1 LSB at tt, but the first conversion after the reset, the reference frame, differs from the second because the cascode sources are not reset (design failures) |
 
 ## Rows flat_s1in, flat_s1cm, flat_s2bus, flat_s2vr (project rows, 20%)
 
@@ -71,6 +72,8 @@ cascode), about 0.8 V. That is +-100 mV of residue at a gain of 8, where the
 | 2 | Same cell in the whole core, read after four settling frames | `signoff sim signoff/kaudra.toml ra_offset --corner tt --samples 30`, 2026-12-23 | 2.77 mV | met |
 | 3 | Same cell; the CDACs gained their well switches, which renumbered the mismatch draws (a new draw of the same devices) | whole signoff run in CI, 2026-12-23 | 3.49 mV | missed |
 | 4 | Redesigned amplifier (attempt 12 of row gain): pair of 4 x 8/0.5 um a side, tails of 8 x 5/2 um and loads of 9 x 8/1.5 um out of weak inversion, every unit its own instance; the offset read on the block bench ra_block (ra_offset is the same deck) | `signoff sim signoff/kaudra.toml ra_block --corner tt --samples 30`, schematic, 2026-12-23 | 2.71 mV (standard deviation of the printed values, 28 of 30 samples; two voided by a log of a negative number in x_settle, clamped since) | met on the schematic, little margin |
+| 5 | Tail and load currents up by half (attempt 17 of row gain) | `signoff sim signoff/kaudra_resamp.toml ra_block --corner tt` (30 samples), 2026-12-23 | 3.11 mV | missed |
+| 6 | Same cell; the block deck now holds the reference buffers, comparator 1 and the stage-2 reference switches (attempt 16 of row gain), so the buffers' mismatch moves VR and VCT too | same command, 2026-12-23 | 3.45 mV | missed |
 
 Analysis: two draws of 30 samples, 2.77 and 3.49 mV, put the sigma near 3 mV,
 at the limit. From the kit's mismatch coefficient, the pair alone gives about 1.2 mV (W*L = 16 um2 a
