@@ -324,6 +324,9 @@ early, VCT still missed by 56 mV: under the twentyfold precharge at -40 C the
 VCM buffer's mirror load needed 1.28 V of source-gate voltage, so its
 feedback-side input device sat in triode. Fix: one l=12 pull-up in the
 start-up (the core starts 14 to 23 ns into the ramp), and the VCM buffer's
-mirror doubled in width with its output ratio doubled. reset_error_mv is 2.8 /
-3.5 / 3.1 at tt / ss_cold / ff_hot (refbuf_stab runs of 2026-12-23, branch
-work merged as 87ad713).
+mirror doubled in width with its output ratio doubled. reset_error_mv was 2.8
+/ 3.5 / 3.1 at tt / ss_cold / ff_hot (refbuf_stab runs of 2026-12-23), but the
+bias levels of attempt 17 of row gain put VCT 6.9 mV off at ss_cold in the
+whole run (CI run of fd1bcb9). XMDS of the VCM buffer is now a whole unit
+(l = 2 instead of 4): 1.9 / 2.4 / 3.5 mV, with VCT 12 mV higher (refbuf_stab
+deck of that run, rerun with the change).
