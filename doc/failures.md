@@ -315,7 +315,7 @@ the reset followed 100 ns of tracking with tp1 high, and at ss_cold the
 booster's gate line did not cross VCT + 0.5 V in that frame. Fix: the supply
 steps and the reads move one frame later (25 to 56 ps).
 
-**Buffers' precharge slow at ss_cold.** Symptom: VCT was 153 mV from its
+**Buffers' precharge slow at ss_cold (open).** Symptom: VCT was 153 mV from its
 level at the end of a 200 ns reset after a supply ramp at ss_cold
 (refbuf_stab), VR 0.4 mV. Cause: the constant-gm core did not start until
 85 ns, because its start-up pull-up (three l=8 PMOS in series) was too weak
@@ -327,6 +327,7 @@ start-up (the core starts 14 to 23 ns into the ramp), and the VCM buffer's
 mirror doubled in width with its output ratio doubled. reset_error_mv was 2.8
 / 3.5 / 3.1 at tt / ss_cold / ff_hot (refbuf_stab runs of 2026-12-23), but the
 bias levels of attempt 17 of row gain put VCT 6.9 mV off at ss_cold in the
-whole run (CI run of fd1bcb9). XMDS of the VCM buffer is now a whole unit
-(l = 2 instead of 4): 1.9 / 2.4 / 3.5 mV, with VCT 12 mV higher (refbuf_stab
-deck of that run, rerun with the change).
+whole run (CI run of fd1bcb9), so the failure is open again. XMDS of the VCM
+buffer at a whole unit (l = 2 instead of 4) gives 1.9 / 2.6 / 3.4 mV (CI run
+of ab35d55) but lifts VCT by 12 mV, which cost up to 7% of gain at ff_hot and
+pushed gain_order to 1.12%, so it was reverted.
