@@ -52,7 +52,7 @@ Xbias vbn rst_n vdda vss kaudra_refbuf_bias
 * the final one.
 Xbr vrref vr vr vbn vdda vss kaudra_refbuf_amp nt=20 wm=4.2 k=60 ns=20 nc=76 lp=0.15 ls=6
 * The mirror load is twice the width its current asks for, which keeps the
-* pair out of triode under the precharge at -40 C and 1.62 V. XMDS is a whole
-* unit, so the precharged level lands within 3.5 mV of the normal one.
-Xbc vctref vct vct vbn vdda vss kaudra_refbuf_amp nt=5 wm=2.1 k=30 ns=15 nc=16 ls=2
+* pair out of triode under the precharge at -40 C and 1.62 V. XMDS at half a
+* unit balances the doubled ratio at zero load.
+Xbc vctref vct vct vbn vdda vss kaudra_refbuf_amp nt=5 wm=2.1 k=30 ns=15 nc=16 ls=4
 .ends kaudra_refbuf
