@@ -116,8 +116,9 @@ results, and figures without a run named come from it.
      - Order check at tt only, offset on a block bench, reset state instead
        of settling frames
      - The whole run's wall and CPU time (README)
-     - Met: 26 min 12 s and 172 core-minutes on 8 cores (an earlier whole run
-       on a machine shared with other runs took 34 min 50 s, 209 core-minutes)
+     - Missed: 31 min 30 s and 202 core-minutes on 8 cores (CI run of
+       fd1bcb9); the block deck, run 69 times, now holds the reference
+       buffers and comparator 1 and runs longer; to be shortened
    * - R17
      - Slow references and an undefined reset state
      - Reset state in kaudra_ctrl, buffer precharge, no initial conditions

@@ -45,49 +45,53 @@ has no devices of its own.
 
 All figures come from one run unless a row says otherwise: `.ci/run` (the
 whole `signoff run` of both configurations) on a clean clone of commit
-351ba0a on 2026-12-23, with the residue amplifier simulated from its
+375f70d on 2026-12-23, with the residue amplifier simulated from its
 extracted layout and every other block as schematic transistors, the logic
 co-simulated in Icarus, at the three locked corners (tt 1.8 V 27 C; ss_cold
-1.62 V -40 C; ff_hot 1.98 V 85 C). Both verdicts are SIGNOFF OPEN. The run
-took 26 min 12 s of wall time and 172 core-minutes on 8 cores.
+1.62 V -40 C; ff_hot 1.98 V 85 C). Both verdicts are SIGNOFF OPEN. The same
+design's previous whole run (commit fd1bcb9, whose design and bench files
+are identical) took 31 min 30 s of wall time and 202 core-minutes on
+8 cores, over the 30 minutes and 200 core-minutes that CI may take.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| gain, VDDA 1.62 / 1.8 / 1.98 V (extracted) | 7.52 to 8.48 | 5.31 / 6.23 / 6.90 | 5.38 / 6.48 / 7.26 | 5.15 / 5.77 / 6.19 | missed (pending) |
-| gain_nominal, same points (extracted) | 7.52 to 8.48 | 6.56 / 7.18 / 7.47 | 6.93 / 7.80 / 8.09 | 5.66 / 6.10 / 6.42 | missed at 7 of 9 (pending) |
-| block_gain, the amplifier alone (extracted) | 7.52 to 8.48 | 8.08 | 7.67 | 8.30 | met |
-| supply_step (extracted) | <= 0.25 LSB | 0.26 | 2.67 | 0.26 | missed (pending) |
-| offset and block_offset, sigma of 30 samples (extracted) | <= 3 mV | 3.23 | - | - | missed (pending) |
+| gain, VDDA 1.62 / 1.8 / 1.98 V (extracted) | 7.52 to 8.48 | 5.81 / 6.42 / 6.85 | 6.03 / 6.87 / 7.39 | 5.63 / 6.06 / 6.44 | missed (pending) |
+| gain_nominal, same points (extracted) | 7.52 to 8.48 | 6.98 / 7.43 / 7.71 | 7.61 / 8.06 / 8.26 | 6.49 / 6.91 / 7.25 | missed at 5 of 9 (pending) |
+| block_gain, the amplifier alone (extracted) | 7.52 to 8.48 | 7.76 | 7.69 | 8.30 | met |
+| supply_step (extracted) | <= 0.25 LSB | 0.65 | 0.45 | 0.61 | missed (pending) |
+| offset and block_offset, sigma of 30 samples (extracted) | <= 3 mV | 3.45 | - | - | missed (pending) |
 | dc_typical | <= 1 LSB | 1 | - | - | met |
-| dc_corners | <= 2 LSB | 1 | 6 | 1 | missed at ss_cold (pending) |
+| dc_corners | <= 2 LSB | 1 | 0 | 1 | met |
 | overrange | 0 errors | 0 | 2 | 0 | missed at ss_cold (pending) |
-| wakeup | <= 300 ns | 158 | 1658 | 158 | missed at ss_cold (pending) |
-| reset_levels | <= 2 mV | 0.011 | 0.394 | 0.035 | met |
-| gain_order, sweep up and down | <= 1% | 0.045 | - | - | met |
-| vr_drift, nine points | <= 10 mV | 10.9 to 12.8 | 11.6 to 16.7 | 10.5 to 10.9 | missed (pending) |
-| buf_pm | >= 45 deg | 67.0 | 69.3 | 66.3 | met |
-| buf_precharge | <= 5 mV | 2.0 | 152.8 | 3.0 | missed at ss_cold (pending) |
+| wakeup | <= 300 ns | 158 | 158 | 158 | met |
+| reset_levels | <= 2 mV | 0.010 | 0.088 | 0.035 | met |
+| gain_order, sweep up and down | <= 1% | 0.997 | - | - | met |
+| vr_drift, nine points | <= 10 mV | 6.0 to 7.0 | 5.7 to 8.9 | 6.4 to 6.9 | met |
+| buf_pm | >= 45 deg | 62.8 | 69.0 | 60.8 | met |
+| buf_precharge | <= 5 mV | 2.8 | 6.9 | 3.3 | missed at ss_cold (pending) |
 | bias_startup, bias_current | 1; 0.6 to 1.2 uA | 1; 0.846 | 1; 0.802 | 1; 0.872 | met |
 | cmp_offset, 3 sigma of 30 samples | <= 8 mV | 6.74 | - | - | met |
 | cmp_time, cmp_wrong, cmp_hold, cmp_noise | 3 ns, 0, >= 1 ns, 1 mV | 1.06, 0, 6.43, 0.31 | 1.61, 0, 6.56, 0.28 | 0.80, 0, 6.37, 0.39 | met |
 | flat_s1in, flat_s1cm, flat_s2bus, flat_s2vr | <= 20% | 0.3, 11.1, 0.3, 9.9 | 1.4, 21.9, 1.3, 19.4 | 0.2, 5.1, 0.3, 5.0 | flat_s1cm missed at ss_cold (pending) |
-| samp_delay_sens | <= 100 ps | 36.0 | 55.8 | 24.6 | met |
-| power | <= 0.5 mW | analog share 190.3 uW | - | - | pending: the routed logic's report |
+| samp_delay_sens | <= 100 ps | 31.6 | 49.8 | 20.8 | met |
+| power | <= 0.5 mW | analog share 214.4 uW | - | - | pending: the routed logic's report |
 | sndr, ripple, model_match, logic and flow rows | | not built | | | pending |
 
 The layout of kaudra_resamp (42401 um2) passes DRC in KLayout's kit deck and
 Magic's rules and matches its schematic, and both of its faults are caught
 (a swapped pair gate by lvs, CS tied to VSS by block_gain). The analog power
-at tt is VDDA 165.4 uW, VREFP 20.8 uW and VREFN 4.1 uW.
+at tt is VDDA 189.5 uW, VREFP 20.8 uW and VREFN 4.1 uW; the residue
+amplifier's tail current rose by half in this design (record of attempts,
+row gain, attempt 17).
 
 Codes of the eight DC points (two conversions each), then +1.3 V, -1.3 V and
 the code-127 point again, same run:
 
 | corner | codes | max error |
 |---|---|---|
-| tt | 3 3, 46 46, 65 65, 100 100, 127 127, 129 129, 191 191, 252 252; 255, 0, 127 | 1 LSB |
-| ss_cold | 7 7, 41 41, 70 69, 102 102, 123 124, 131 130, 188 189, 250 252; 255, 22, 115 | 6 LSB |
-| ff_hot | 4 4, 46 46, 65 65, 101 101, 126 126, 129 129, 190 190, 252 252; 255, 0, 126 | 1 LSB |
+| tt | 3 3, 46 46, 64 64, 100 100, 127 127, 128 128, 191 191, 252 252; 255, 0, 127 | 1 LSB |
+| ss_cold | 3 3, 47 47, 64 64, 100 100, 127 127, 128 128, 191 191, 252 252; 255, 2, 123 | 0 LSB |
+| ff_hot | 3 3, 47 46, 65 65, 100 100, 127 127, 129 129, 191 191, 252 252; 255, 0, 127 | 1 LSB |
 
 ## Commands
 
@@ -139,11 +143,12 @@ outside CI.
 
 `signoff/pending` lists every row not yet met, with its best figure and
 reason, and every part of the specification not built yet. `make check`
-prints it. The converter codes its eight DC points within 1 LSB at tt and
-ff_hot, but the extracted amplifier fails at ss_cold, and the interstage gain
-of the whole core is 5 to 27% below the amplifier's block figure for a cause
-not yet traced. The Python model, the logic's benches and flow, the power
-total and two of the four planned faults come later.
+prints it. The converter codes its eight DC points within 1 LSB at the three
+corners. The interstage gain over +-75 mV is within 6% of 8 at four of the
+nine corner and supply points and varies by about +-12% over them, so the
+amplifier is not yet ratio-set at ff_hot and at 1.62 V. The Python model,
+the logic's benches and flow, the power total and two of the four planned
+faults come later.
 
 The documents are in `doc/`: *KAUDRA design notes*, *KAUDRA testbenches*,
 *KAUDRA design review table*, *KAUDRA design failures*, *KAUDRA: record of
