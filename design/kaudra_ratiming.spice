@@ -42,9 +42,8 @@ XN1c no1 ampd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 XN1d no1 s4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XN2p ampc no1 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XN2n ampc no1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* rstb, low while rst is high or rst_n is low
-* the reservoir also recharges while rst_n is low, so it is full at the operating point
-* and its first recharge does not kick vbp through the loads' gates
+* rstb = nor(rst, not rst_n)
+* The reservoir also recharges while rst_n is low, so its first recharge cannot kick vbp.
 XD7p rstnb rst_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XD7n rstnb rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XD8p r6 rstnb vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94

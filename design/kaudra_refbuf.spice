@@ -44,15 +44,10 @@ XRPR rp vbn vss sky130_fd_pr__res_xhigh_po_0p35 l=17.5
 
 .subckt kaudra_refbuf vrref vctref rst_n vr vct vdda vss
 Xbias vbn rst_n vdda vss kaudra_refbuf_bias
-* VR sources about 3.4 uA into the amplifier's reset once conversions start,
-* and VR steps by that load times the buffer's output resistance. Its output
-* stage has twice the ratio of the VCM buffer's, with short devices on n1 and
-* twice the decoupling to hold the phase margin (1.4 kOhm at tt). XMDS at a
-* third of a unit balances the pair at zero load, so the precharged level is
-* the final one.
+* vr buffer, about 1.4 kohm for the 3.4 uA that conversions draw
+* XMDS at a third of a unit balances the pair at zero load, so the precharged level is the normal one.
 Xbr vrref vr vr vbn vdda vss kaudra_refbuf_amp nt=20 wm=4.2 k=60 ns=20 nc=76 lp=0.15 ls=6
-* The mirror load is twice the width its current asks for, which keeps the
-* pair out of triode under the precharge at -40 C and 1.62 V. XMDS at half a
-* unit balances the doubled ratio at zero load.
+* vct buffer
+* The mirror is twice as wide as its current asks, so the pair stays out of triode under the precharge at -40 C.
 Xbc vctref vct vct vbn vdda vss kaudra_refbuf_amp nt=5 wm=2.1 k=30 ns=15 nc=16 ls=4
 .ends kaudra_refbuf

@@ -54,6 +54,18 @@ mismatch coefficient, not yet split by simulation): the pair gives about
 over the 12.5 ns window, with the tails near weak inversion. Fix: open (record
 of attempts, row offset).
 
+**Reservoir kick above VDDA (attempt, not adopted).** The copy of the cell
+with a kick capacitor on rtop (record of attempts, row gain, attempt 15) met
+four failures on its way. A fast kick driver lifted rtop to 2.98 V, because
+a 4 um XMRB could not hold rbot; a slower driver and a 100 um XMRB fixed it.
+Kicked on rst, the kick kept the load switches on after amplification, since
+ampb at VDDA cannot turn off a PMOS whose source is above VDDA; the kick now
+follows ampd. With rbot tied to VSS throughout, the outputs' common mode fell
+20 mV/ns, because nothing let the tail current follow the load current; rbot
+is held only while the kick moves. A fixed kick capacitor lifts rtop by a
+fixed share of VDDA, so at 1.8 V it put 2.15 V across the load switch and the
+reservoir; no supply-dependent kick was designed.
+
 **Block bench kinder than the core.** Symptom: the block bench read 8.08 at
 tt where the whole core read 5 to 27% less (record of attempts, row gain,
 attempt 13). Cause, from the top plates and the outputs saved in both: the
