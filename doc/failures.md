@@ -56,7 +56,7 @@ of attempts, row offset).
 
 **Reservoir kick above VDDA (attempt, not adopted).** The copy of the cell
 with a kick capacitor on rtop (record of attempts, row gain, attempt 15) met
-four failures on its way. A fast kick driver lifted rtop to 2.98 V, because
+these failures on its way. A fast kick driver lifted rtop to 2.98 V, because
 a 4 um XMRB could not hold rbot; a slower driver and a 100 um XMRB fixed it.
 Kicked on rst, the kick kept the load switches on after amplification, since
 ampb at VDDA cannot turn off a PMOS whose source is above VDDA; the kick now
