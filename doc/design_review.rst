@@ -116,8 +116,8 @@ results, and figures without a run named come from it.
      - Order check at tt only, offset on a block bench, reset state instead
        of settling frames
      - The whole run's wall and CPU time (README)
-     - Missed: 31 min 30 s and 202 core-minutes on 8 cores (CI run of
-       fd1bcb9); the block deck, run 69 times, now holds the reference
+     - Missed: 31 min 25 s and 212 core-minutes on 8 cores (CI run of
+       2bcb176); the block deck, run 69 times, now holds the reference
        buffers and comparator 1 and runs longer; to be shortened
    * - R17
      - Slow references and an undefined reset state

@@ -45,13 +45,13 @@ has no devices of its own.
 
 All figures come from one run unless a row says otherwise: `.ci/run` (the
 whole `signoff run` of both configurations) on a clean clone of commit
-375f70d on 2026-12-23, with the residue amplifier simulated from its
-extracted layout and every other block as schematic transistors, the logic
-co-simulated in Icarus, at the three locked corners (tt 1.8 V 27 C; ss_cold
-1.62 V -40 C; ff_hot 1.98 V 85 C). Both verdicts are SIGNOFF OPEN. The same
-design's previous whole run (commit fd1bcb9, whose design and bench files
-are identical) took 31 min 30 s of wall time and 202 core-minutes on
-8 cores, over the 30 minutes and 200 core-minutes that CI may take.
+2bcb176 on 2026-12-23 with the shared folder beside it and an empty HOME,
+with the residue amplifier simulated from its extracted layout and every
+other block as schematic transistors, the logic co-simulated in Icarus, at
+the three locked corners (tt 1.8 V 27 C; ss_cold 1.62 V -40 C; ff_hot 1.98 V
+85 C). The lock check passed and both verdicts are SIGNOFF OPEN. The run took
+31 min 25 s of wall time and 212 core-minutes on 8 cores, over the 30
+minutes and 200 core-minutes that CI may take.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
