@@ -11,13 +11,13 @@ Xbias vbn run vdda 0 kaudra_refbuf_bias
 * loop broken at each buffer's feedback gate
 Xar vrref fbr vr vbn vdda 0 kaudra_refbuf_amp nt=20 wm=4.2 k=60 ns=20 nc=76 lp=0.15 ls=6
 Vpr fbr vr dc 0 ac 1
-Xac vctref fbc vct vbn vdda 0 kaudra_refbuf_amp nt=5 wm=2.1 k=30 ns=15 nc=16 ls=4
+Xac vctref fbc vct vbn vdda 0 kaudra_refbuf_amp wi=2 nt=5 wm=2.1 k=30 ns=15 nc=16 ls=4
 Vpc fbc vct dc 0 ac 1
 
 * load steps of 1 uA, sourced then sunk
 Xsr vrref vrs vrs vbn vdda 0 kaudra_refbuf_amp nt=20 wm=4.2 k=60 ns=20 nc=76 lp=0.15 ls=6
 Isr vrs 0 pwl(0 0 1u 0 1.002u 1u 3u 1u 3.002u 0 5u 0 5.002u -1u 7u -1u 7.002u 0)
-Xsc vctref vcs vcs vbn vdda 0 kaudra_refbuf_amp nt=5 wm=2.1 k=30 ns=15 nc=16 ls=4
+Xsc vctref vcs vcs vbn vdda 0 kaudra_refbuf_amp wi=2 nt=5 wm=2.1 k=30 ns=15 nc=16 ls=4
 Isc vcs 0 pwl(0 0 1u 0 1.002u 1u 3u 1u 3.002u 0 5u 0 5.002u -1u 7u -1u 7.002u 0)
 
 * power-up with the reset held

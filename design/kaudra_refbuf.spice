@@ -1,7 +1,7 @@
-.subckt kaudra_refbuf_amp in fb out vbn vdda vss nt=5 wm=1.05 k=10 ns=10 nc=16 lp=0.5 ls=2
+.subckt kaudra_refbuf_amp in fb out vbn vdda vss wi=4 li=1 nt=5 wm=1.05 k=10 ns=10 nc=16 lp=0.5 ls=2
 * input pair on nt bias units
-XM1a da fb tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM1b n1 in tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1a da fb tail vss sky130_fd_pr__nfet_01v8 w={wi} l={li} ad={0.29*wi} as={0.29*wi} pd={2*wi + 0.58} ps={2*wi + 0.58}
+XM1b n1 in tail vss sky130_fd_pr__nfet_01v8 w={wi} l={li} ad={0.29*wi} as={0.29*wi} pd={2*wi + 0.58} ps={2*wi + 0.58}
 XMT tail vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m={nt} ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * mirror load, its width in the ratio of its current to the diode's
@@ -49,5 +49,7 @@ Xbias vbn rst_n vdda vss kaudra_refbuf_bias
 Xbr vrref vr vr vbn vdda vss kaudra_refbuf_amp nt=20 wm=4.2 k=60 ns=20 nc=76 lp=0.15 ls=6
 * vct buffer
 * The mirror is twice as wide as its current asks, so the pair stays out of triode under the precharge at -40 C.
-Xbc vctref vct vct vbn vdda vss kaudra_refbuf_amp nt=5 wm=2.1 k=30 ns=15 nc=16 ls=4
+* The pair is half width because vctref comes from a diode of several hundred kilohms.
+* The full pair's gate charge at start-up left vctref 3 mV low at the end of the reset at -40 C.
+Xbc vctref vct vct vbn vdda vss kaudra_refbuf_amp wi=2 nt=5 wm=2.1 k=30 ns=15 nc=16 ls=4
 .ends kaudra_refbuf
