@@ -156,7 +156,10 @@ that holds its gain near 3, and a PMOS common-source output stage against an
 NMOS sink. MOS decoupling on each output (32 pF on VR, 13 pF on VCT) sets the
 dominant pole. While rst_n is low the bias runs at about twenty times its
 current, which precharges both levels. At the release it returns through an
-RC of about 1 us, so the levels are not kicked.
+RC of about 1 us, so the levels are not kicked. The VCT buffer's input pair is
+2/1 um where VR's is 4/1 um. vctref comes from a diode branch of about
+400 kOhm, and the wider pair's gate charge during the start-up left it 3 mV
+low at the end of the reset at ss_cold.
 
 ## Residue amplifier layout (layout/kaudra_resamp.tcl)
 

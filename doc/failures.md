@@ -327,7 +327,7 @@ the reset followed 100 ns of tracking with tp1 high, and at ss_cold the
 booster's gate line did not cross VCT + 0.5 V in that frame. Fix: the supply
 steps and the reads move one frame later (25 to 56 ps).
 
-**Buffers' precharge slow at ss_cold (open).** Symptom: VCT was 153 mV from its
+**Buffers' precharge slow at ss_cold.** Symptom: VCT was 153 mV from its
 level at the end of a 200 ns reset after a supply ramp at ss_cold
 (refbuf_stab), VR 0.4 mV. Cause: the constant-gm core did not start until
 85 ns, because its start-up pull-up (three l=8 PMOS in series) was too weak
@@ -342,4 +342,13 @@ bias levels of attempt 17 of row gain put VCT 6.9 mV off at ss_cold in the
 whole run (CI run of fd1bcb9), so the failure is open again. XMDS of the VCM
 buffer at a whole unit (l = 2 instead of 4) gives 1.9 / 2.6 / 3.4 mV (CI run
 of ab35d55) but lifts VCT by 12 mV, which cost up to 7% of gain at ff_hot and
-pushed gain_order to 1.12%, so it was reverted.
+pushed gain_order to 1.12%, so it was reverted. The balance was not the
+cause. Alone, kaudra_bias settles vctref within 0.2 mV by 100 ns after the
+ramp, but with the VCM buffer on it vctref rang through the reset and stood
+3.2 mV below its final level at 200 ns, and VCT stood 3.7 mV further below it
+(ngspice on copies of the refbuf_stab deck at ss_cold). vctref is a diode
+branch of about 400 kOhm, and the start-up swings of the pair's tail and
+drain reach it through the pair's gate capacitance. Fix: the VCM buffer's
+pair is half as wide (2/1 um). reset_error_mv reads 2.70 / 1.99 / 3.34 at
+tt / ss_cold / ff_hot (refbuf_stab runs in build/hB/rb_tt, rb_ss and
+rb_ff_hot), VCT moves by 0.16 mV at most, and the block gain is unchanged.
