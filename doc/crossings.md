@@ -10,9 +10,10 @@ Both crossings hold VDDA and VDDD at 1.62 V.
 | ss_cold_low | ss | 1.62 V | -40 C | low |
 | ff_hot_low | ff | 1.62 V | 85 C | high |
 
-The crossings live in a scratch configuration outside `signoff/`, because CI
-runs every configuration there. It includes `signoff/kaudra.toml` and adds two
-corners whose other parameters are those of the locked corners.
+The crossings live in a configuration outside `signoff/`, because CI runs
+every configuration there. `crossings/kaudra_crossings.toml` includes
+`signoff/kaudra.toml` and adds the two corners, whose other parameters are
+those of the locked corners.
 
 ```toml
 include = "signoff/kaudra.toml"
@@ -38,42 +39,46 @@ params = {vddd = 1.62, vrefp = 1.5, vrefn = 0.3, vcm_in = 0.9, rref = 100, rsig 
 
 ## Commands
 
-Every bench was run once from the project root at commit 3a27351, with the
-file above from a scratch folder; it is committed unchanged as
-`crossings/kaudra_crossings.toml`, which `signoff validate` accepts, and the
-commands below name it there. Every command carries `--schematic`, because `signoff/kaudra.toml`
-gives kaudra_resamp a layout (`build/layout/kaudra_resamp.gds`) that was not
-built, and without the flag adc_dc gave no value at either corner. Every
-figure below therefore comes from the schematic. The adc_dc run used two cores
-and ran beside the others, which used one each, one after another.
+The runs were made from the project root at commit 5dce02c, after
+`make build` (the logic for the co-simulating benches) and `make layout`
+(`build/layout/kaudra_resamp.gds`). Every bench that holds the residue
+amplifier (ra_offset, samp_delay, adc_dc) therefore simulates it from its
+extraction, and every other block from its schematic. adc_dc was repeated at
+commit b2a1e5a, which only adds `as_printed` for level_error_mv to the
+adc_dc bench (see reset_levels below), and its figures come from that run.
+adc_dc ran on two cores, and the other benches ran beside it on one core,
+one after another. Note that the benches with XSPICE logic need ngspice's
+own start-up file, so `SPICE_SCRIPTS` must not point elsewhere.
 
 ```sh
-signoff sim crossings/kaudra_crossings.toml ra_offset --corner ss_cold_low,ff_hot_low --schematic --samples 0 -j 1 --out build/crossings/ra_block
-signoff sim crossings/kaudra_crossings.toml bias --corner ss_cold_low,ff_hot_low --schematic -j 1 --out build/crossings/bias
-signoff sim crossings/kaudra_crossings.toml bias_startup --corner ss_cold_low,ff_hot_low --schematic -j 1 --out build/crossings/bias_startup
-signoff sim crossings/kaudra_crossings.toml refbuf_stab --corner ss_cold_low,ff_hot_low --schematic -j 1 --out build/crossings/refbuf_stab
-signoff sim crossings/kaudra_crossings.toml cmp_decide --corner ss_cold_low,ff_hot_low --schematic -j 1 --out build/crossings/cmp_decide
-signoff sim crossings/kaudra_crossings.toml switch_ron --corner ss_cold_low,ff_hot_low --schematic -j 1 --out build/crossings/switch_ron
-signoff sim crossings/kaudra_crossings.toml samp_delay --corner ss_cold_low,ff_hot_low --schematic -j 1 --out build/crossings/samp_delay
-signoff sim crossings/kaudra_crossings.toml adc_dc --corner ss_cold_low,ff_hot_low --schematic -j 2 --out build/crossings/adc_dc
+make build layout
+signoff sim crossings/kaudra_crossings.toml adc_dc --corner ss_cold_low,ff_hot_low -j 2 --out build/hB/x_adc_dc2
+signoff sim crossings/kaudra_crossings.toml ra_offset --corner ss_cold_low,ff_hot_low --samples 0 -j 1 --out build/hB/x_ra_offset
+signoff sim crossings/kaudra_crossings.toml bias --corner ss_cold_low,ff_hot_low -j 1 --out build/hB/x_bias
+signoff sim crossings/kaudra_crossings.toml bias_startup --corner ss_cold_low,ff_hot_low -j 1 --out build/hB/x_bias_startup
+signoff sim crossings/kaudra_crossings.toml refbuf_stab --corner ss_cold_low,ff_hot_low -j 1 --out build/hB/x_refbuf_stab
+signoff sim crossings/kaudra_crossings.toml cmp_decide --corner ss_cold_low,ff_hot_low -j 1 --out build/hB/x_cmp_decide
+signoff sim crossings/kaudra_crossings.toml switch_ron --corner ss_cold_low,ff_hot_low -j 1 --out build/hB/x_switch_ron
+signoff sim crossings/kaudra_crossings.toml samp_delay --corner ss_cold_low,ff_hot_low -j 1 --out build/hB/x_samp_delay
 ```
-
-Later commits (97895cb, d51d27d) changed `design/kaudra_bias.spice`,
-`design/kaudra_vcm.spice`, `design/kaudra_core.spice` and
-`benches/refbuf_stab.sp`. The runs predate them.
 
 ## Results
 
-Verdicts are those of the `row` lines that signoff printed.
+Verdicts are those of the `row` lines that signoff printed. Note that the
+locked file limits dc_typical to tt, and `--corner` replaces a row's own
+corners, so signoff judged it at the crossings as well. No row of
+`signoff/kaudra.toml` reads ra_offset. Its gain is judged by block_gain
+(7.52 to 8.48) in `signoff/kaudra_resamp.toml` at that configuration's own
+corners, and it is listed here against that range.
 
 | Bench | Row | Figure | Limit | ss_cold_low | ff_hot_low | Source | Verdict |
 |---|---|---|---|---|---|---|---|
-| ra_block | none | gain | | 6.25 | 7.74 | schematic | not judged |
-| ra_block | none | offset_mv | | 1.21 | -0.093 | schematic | not judged |
+| ra_offset | (block_gain) | gain | 7.52 to 8.48 | 5.66 | 7.52 (7.5154) | extracted amplifier | below the range at both, not judged |
+| ra_offset | none | offset_mv | | -0.62 | -0.81 | extracted amplifier | not judged |
 | bias | bias_current | ibias_ua | 0.6 to 1.2 uA | 1.13 | 0.576 | schematic | missed at ff_hot_low |
 | bias_startup | bias_startup | startup_ok | at least 1 | 1 | 1 | schematic | met |
-| refbuf_stab | buf_pm | phase_margin_deg | at least 45 deg | 67.4 | 66.9 | schematic | met |
-| refbuf_stab | buf_precharge | reset_error_mv | at most 5 mV | 1.13 | 2.31 | schematic | met |
+| refbuf_stab | buf_pm | phase_margin_deg | at least 45 deg | 69.5 | 64.5 | schematic | met |
+| refbuf_stab | buf_precharge | reset_error_mv | at most 5 mV | 1.82 | 1.68 | schematic | met |
 | cmp_decide | cmp_time | t_decide_ns | at most 3 ns | 1.61 | 1.04 | schematic | met |
 | cmp_decide | cmp_wrong | wrong_decisions | at most 0 | 0 | 0 | schematic | met |
 | cmp_decide | cmp_hold | hold_ns | at least 1 ns | 6.56 | 6.42 | schematic | met |
@@ -82,42 +87,70 @@ Verdicts are those of the `row` lines that signoff printed.
 | switch_ron | flat_s1cm | ron_s1cm_flat_pct | at most 20 % | 21.98 | 9.32 | schematic | missed at ss_cold_low |
 | switch_ron | flat_s2bus | ron_s2bus_flat_pct | at most 20 % | 1.41 | 0.516 | schematic | met |
 | switch_ron | flat_s2vr | ron_s2vr_flat_pct | at most 20 % | 19.63 | 9.22 | schematic | met |
-| samp_delay | samp_delay_sens | tp_delay_sens_ps | at most 100 ps | 100000 | 155 | schematic | missed at both |
-| adc_dc | dc_typical | max_error_lsb | at most 1 LSB | 5 | 2 | schematic | missed at both |
-| adc_dc | dc_corners | max_error_lsb | at most 2 LSB | 5 | 2 | schematic | missed at ss_cold_low |
-| adc_dc | overrange | overrange_errors | at most 0 | 2 | 0 | schematic | missed at ss_cold_low |
-| adc_dc | reset_levels | level_error_mv | at most 2 mV | 0.326 | 0.0305 | schematic | met |
-| adc_dc | wakeup | wakeup_ns | at most 300 ns | 758 | 158 | schematic | missed at ss_cold_low |
+| samp_delay | samp_delay_sens | tp_delay_sens_ps | at most 100 ps | 46.5 | 38.9 | extracted amplifier | met |
+| adc_dc | dc_typical | max_error_lsb | at most 1 LSB | 3 | 1 | extracted amplifier | missed at ss_cold_low |
+| adc_dc | dc_corners | max_error_lsb | at most 2 LSB | 3 | 1 | extracted amplifier | missed at ss_cold_low |
+| adc_dc | overrange | overrange_errors | at most 0 | 2 | 0 | extracted amplifier | missed at ss_cold_low |
+| adc_dc | reset_levels | level_error_mv | at most 2 mV | 0.049 | 0.040 | extracted amplifier | met |
+| adc_dc | wakeup | wakeup_ns | at most 300 ns | 158 | 158 | extracted amplifier | met |
 
-Seven rows miss at a crossing: bias_current, flat_s1cm, samp_delay_sens,
-dc_typical, dc_corners, overrange and wakeup. Note that the locked file
-limits dc_typical to tt, and `--corner` replaces a row's own corners, so
-signoff judged it at the crossings as well.
+Five rows miss at a crossing: dc_typical, dc_corners, overrange and
+flat_s1cm at ss_cold_low, and bias_current at ff_hot_low. The amplifier's
+block gain is below block_gain's range at both crossings.
 
-The deck benches/ra_block.sp has since been renamed in `signoff/kaudra.toml`
-to the bench ra_offset, which is how the command above reaches it now.
-No row of `signoff/kaudra.toml` judged ra_block then, so signoff printed no verdict
-for it. Its gain and offset are judged by block_gain (7.52 to 8.48) and
-block_offset (sigma of 30 samples, at most 3 mV) in
-`signoff/kaudra_resamp.toml`, on the extracted block at that configuration's
-own corners, which were not run here. The gain printed at ss_cold_low (6.25)
-is below block_gain's lower limit.
+## Rows missed at a crossing
 
-At ss_cold_low, samp_delay found the first fall of bstcm through its threshold
-after 120 ns (t1b) at 225.6 ns, in the second frame, where the other corner
-found it at 125.4 ns. Its tp_delay_ps reads 100481 and tp_delay_sens_ps
-100000 there. At ff_hot_low, tp_delay_ps is 289.
+**Interstage gain, dc_typical, dc_corners and overrange at ss_cold_low.** The
+codes miss by up to 3 LSB at the ends of the stage-1 intervals (47 reads 44,
+64 reads 67, 128 reads 131), which is the signature of a low interstage gain,
+and the block gain is 5.66 there. Two more ra_offset runs at ss, -40 C and
+1.62 V, from a scratch configuration like the one above, separate the two
+kinds of passive.
 
-## Runs not made as asked
+| res | cap | block gain | run |
+|---|---|---|---|
+| high | high | 7.69 | `signoff sim signoff/kaudra.toml ra_offset --corner ss_cold --samples 0` (build/hB/ra_ss) |
+| low | high | 7.22 | build/hB/split_reslow |
+| high | low | 6.60 | build/hB/split_caplow |
+| low | low | 5.66 | build/hB/x_ra_offset |
 
-The first adc_dc run, without `--schematic`, gave no value at either corner.
+Low resistors raise the constant-gm current (1.13 uA against 0.80 uA at
+ss_cold) and lift VCT (1.103 V against 1.067 V), and a higher VCT costs gain
+(record of attempts, row gain, attempt 16). How low capacitors cost 14% of a
+gain that should follow a capacitor ratio was not traced. Two over-range
+frames are wrong, as at the locked ss_cold corner, and the recovery frame
+reads 124 where 127 is due. Not mended, because the cause is in the
+amplifier and its bias, not a small fix.
 
-```sh
-signoff sim crossings/kaudra_crossings.toml adc_dc --corner ss_cold_low,ff_hot_low -j 2 --out build/crossings/adc_dc
-```
+**bias_current at ff_hot_low.** The constant-gm current is 0.576 uA with the
+resistors high at 85 C. Over the two crossings it spans 0.576 to 1.13 uA,
+a ratio of 1.97 where the row allows 2.0, so a current about 5% higher at
+every corner would just meet both. Not mended, because that moves the
+amplifier's currents at every corner. The block gain at ff_hot_low is
+7.5154, just below block_gain's range. It is 7.66 at ff_hot with VDDA at
+1.62 V and the passives low (build/hB/ra_ff_hot_162), so most of the
+shortfall is the low supply that row gain already misses.
 
-signoff printed `layout of kaudra_resamp: there is no file
-build/layout/kaudra_resamp.gds` for both runs. The layout is made by
-`make layout`, which was not run. The run was repeated with `--schematic`, as
-above. Every bench was known to the configuration, and every other run
-completed at both crossings.
+**flat_s1cm at ss_cold_low.** 21.98%, as at the locked ss_cold corner
+(21.9%). It is the open failure of the stage-1 top-plate switches (body
+effect), recorded in the design failures.
+
+## Mended
+
+**reset_levels not measured.** In the first adc_dc run (build/hB/x_adc_dc)
+signoff printed no verdict for reset_levels, because level_error_mv read
+0.049 and 0.040 mV against a limit of 2 mV at both crossings, and signoff
+takes a figure that far below its limit for one that lost its unit prefix.
+The deck prints the error in mV. `as_printed = ["level_error_mv"]` in the
+adc_dc bench of `signoff/kaudra.toml` lets signoff judge it as printed.
+
+## Earlier runs
+
+The same benches ran once at commit 3a27351 on the schematic, before the
+amplifier's redesign (attempts 12 to 17 of row gain) and before the VCM
+buffer's narrower pair. They missed bias_current (0.576 uA) and
+samp_delay_sens at ff_hot_low, and dc_typical, dc_corners (5 LSB), overrange,
+wakeup (758 ns), flat_s1cm and samp_delay_sens at ss_cold_low. Since then
+samp_delay reads one frame later and the reservoir is charged through the
+reset (design failures), so wakeup and samp_delay_sens are met at both
+crossings.

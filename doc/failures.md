@@ -327,6 +327,14 @@ the reset followed 100 ns of tracking with tp1 high, and at ss_cold the
 booster's gate line did not cross VCT + 0.5 V in that frame. Fix: the supply
 steps and the reads move one frame later (25 to 56 ps).
 
+**reset_levels not measured at the crossings.** Symptom: adc_dc at
+ss_cold_low and ff_hot_low printed level_error_mv = 0.049 and 0.040, and
+signoff gave reset_levels no verdict (crossing runs, build/hB/x_adc_dc).
+Cause: signoff takes a figure that far below its limit (2 mV) for one that
+may have lost its unit prefix, unless the bench lists it as printed. The
+deck prints the error in mV. Fix: the adc_dc bench lists level_error_mv in
+`as_printed` (met at both crossings, build/hB/x_adc_dc2).
+
 **Buffers' precharge slow at ss_cold.** Symptom: VCT was 153 mV from its
 level at the end of a 200 ns reset after a supply ramp at ss_cold
 (refbuf_stab), VR 0.4 mV. Cause: the constant-gm core did not start until
