@@ -45,7 +45,8 @@ The runs were made from the project root at commit 5dce02c, after
 amplifier (ra_offset, samp_delay, adc_dc) therefore simulates it from its
 extraction, and every other block from its schematic. adc_dc was repeated at
 commit b2a1e5a, which only adds `as_printed` for level_error_mv to the
-adc_dc bench (see reset_levels below), and its figures come from that run.
+adc_dc bench (see reset_levels below). Both adc_dc runs printed the same
+figures, and the table gives the second run's verdicts.
 adc_dc ran on two cores, and the other benches ran beside it on one core,
 one after another. Note that the benches with XSPICE logic need ngspice's
 own start-up file, so `SPICE_SCRIPTS` must not point elsewhere.
@@ -150,7 +151,6 @@ The same benches ran once at commit 3a27351 on the schematic, before the
 amplifier's redesign (attempts 12 to 17 of row gain) and before the VCM
 buffer's narrower pair. They missed bias_current (0.576 uA) and
 samp_delay_sens at ff_hot_low, and dc_typical, dc_corners (5 LSB), overrange,
-wakeup (758 ns), flat_s1cm and samp_delay_sens at ss_cold_low. Since then
-samp_delay reads one frame later and the reservoir is charged through the
-reset (design failures), so wakeup and samp_delay_sens are met at both
-crossings.
+wakeup (758 ns), flat_s1cm and samp_delay_sens at ss_cold_low. samp_delay
+now reads one frame later and the reservoir is charged through the reset
+(design failures), and wakeup and samp_delay_sens are met at both crossings.
