@@ -55,16 +55,18 @@ against their levels at 2.4 us.
 | 1 | VCM buffer's sink XMDS a whole unit (l = 2 instead of 4) | CI run of ab35d55, 2026-12-23 | 1.9 / 2.6 / 3.4 | not adopted: VCT 12 mV higher, block gain down by up to 7% at ff_hot, gain_order 1.12% |
 | 2 | VCM buffer's input pair half as wide (2/1 um instead of 4/1 um), sink back at half a unit | `signoff sim signoff/kaudra.toml refbuf_stab --corner ss_cold` (build/hB/rb_ss), the same at tt (rb_tt) and ff_hot (rb_ff_hot); `signoff sim signoff/kaudra.toml ra_offset --corner tt --samples 0` (build/hB/ra_tt) and at ff_hot (ra_ff_hot), 2026-12-23 | 2.70 / 1.99 / 3.34 | adopted: VCT within 0.16 mV of its level before, block gain 7.76 at tt and 8.30 at ff_hot as before |
 
-Before attempt 2 the error at ss_cold came from vctref itself. The pair's gate
-charge during the buffer's start-up left vctref 3.2 mV low at 200 ns, and VCT
-trailed it by 3.7 mV more. With the narrower pair vctref is within 0.4 mV of
+Before attempt 2 the error at ss_cold came through vctref. The pair's gate
+charge during the buffer's start-up left vctref 3.2 mV low at 200 ns, and VCT,
+still following its swing, stood 3.7 mV lower again. With the narrower pair vctref is within 0.4 mV of
 its level at 200 ns. The rest of the error at tt and ff_hot is the
 difference between the buffers' offsets at the precharge current and at the
 normal one, and at ff_hot the larger error is VR's (3.34 mV). The narrower
 pair raises the VCM buffer's phase margin by about 3 degrees (72.5, 68.6 and
 66.5 at ss_cold, tt and ff_hot), and its output resistance by 4 to 11%, so a
 1 uA step settles to 0.5 mV in 301 ns at ss_cold instead of 224 ns. No row
-reads that settling.
+reads that settling. Over 30 seeded mismatch samples of the VCM buffer alone
+on an ideal reference at tt (operating points in ngspice), the standard
+deviation of its offset rises from 8.5 to 9.4 mV.
 
 ## Row supply_step (0.25 LSB)
 
