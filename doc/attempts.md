@@ -66,7 +66,9 @@ pair raises the VCM buffer's phase margin by about 3 degrees (72.5, 68.6 and
 1 uA step settles to 0.5 mV in 301 ns at ss_cold instead of 224 ns. No row
 reads that settling. Over 30 seeded mismatch samples of the VCM buffer alone
 on an ideal reference at tt (operating points in ngspice), the standard
-deviation of its offset rises from 8.5 to 9.4 mV.
+deviation of its offset rises from 8.5 to 9.4 mV. adc_dc at tt and ss_cold
+(build/hB/adc_tt and adc_ss) reads as before, with 1 and 0 LSB, a wake-up of
+158 ns and the two over-range errors at ss_cold.
 
 ## Row supply_step (0.25 LSB)
 
