@@ -9,7 +9,7 @@ Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 
 * bias and the buffered levels, as in the core
-Vrn rst_n 0 {vddd}
+Vrstn rst_n 0 {vddd}
 Xbias vdda vbn vbp vbc vbpc vctref vrref 0 kaudra_bias
 Xref vrref vctref rst_n vr vct vdda 0 kaudra_refbuf
 
@@ -25,8 +25,9 @@ Brs rst 0 V = v(vddd) * v(rsw)
 Bam amp 0 V = v(vddd) * v(amw)
 Bs2 samp2 0 V = v(vddd) * v(s2w)
 
-* residue: the stage-1 bottom plates step by +-rho/2 once the top plates are open
-Vres res 0 pwl(0 0 22n 0 23n 0.0 46n 0.0 47n 0 72n 0 73n 0.075 96n 0.075 97n 0 122n 0 123n -0.0375 146n -0.0375 147n 0 172n 0 173n 0.0 196n 0.0 197n 0 222n 0 223n 0.0375 246n 0.0375 247n 0 272n 0 273n -0.075 296n -0.075 297n 0)
+* residue: the stage-1 bottom plates step by +-rho/2 once the top plates are open;
+* frames 0 and 2 hold zero residue
+Vres res 0 pwl(0 0 72n 0 73n 0.075 96n 0.075 97n 0 172n 0 173n -0.075 196n -0.075 197n 0)
 Bbp bp_s 0 V = vcm_in + 0.5*v(res)
 Bbn bn_s 0 V = vcm_in - 0.5*v(res)
 Rbp bp_s bp1 {rref}
@@ -184,48 +185,35 @@ XMRpxn bxn vdda vrefp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 XMRnxn bxn 0 vrefn 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Vrp vrp_s 0 {vrefp}
 Rrp vrp_s vrefp {rref}
-Vrn2 vrn_s 0 {vrefn}
+Vrn vrn_s 0 {vrefn}
 Rrn vrn_s vrefn {rref}
 
 * gear, more iterations a step and tighter charge and current tolerances:
 * without them the run stops at a stage-2 sampling edge onto a far level
 .option method=gear itl4=100 chgtol=1e-16 abstol=1e-13
-.tran 20p 300n
+.tran 200p 200n
 .save v(op) v(on)
 .control
 run
-meas tran op0 find v(op) at=92.45e-9
-meas tran on0 find v(on) at=92.45e-9
-let vo0 = op0 - on0
-meas tran op1 find v(op) at=142.45e-9
-meas tran on1 find v(on) at=142.45e-9
-let vo1 = op1 - on1
-meas tran op2 find v(op) at=192.45e-9
-meas tran on2 find v(on) at=192.45e-9
-let vo2 = op2 - on2
-meas tran op3 find v(op) at=242.45e-9
-meas tran on3 find v(on) at=242.45e-9
-let vo3 = op3 - on3
-meas tran op4 find v(op) at=292.45e-9
-meas tran on4 find v(on) at=292.45e-9
-let vo4 = op4 - on4
-let sy = vo0 + vo1 + vo2 + vo3 + vo4
-let sxy = 0.075 * vo0 + -0.0375 * vo1 + 0.0 * vo2 + 0.0375 * vo3 + -0.075 * vo4
-let slope = (5 * sxy - 0.0 * sy) / (5 * 0.014062499999999999 - 0.0)
-let icpt = (sy - slope * 0.0) / 5
+meas tran opa find v(op) at=92.45e-9
+meas tran ona find v(on) at=92.45e-9
+meas tran opz find v(op) at=142.45e-9
+meas tran onz find v(on) at=142.45e-9
+meas tran opb find v(op) at=192.45e-9
+meas tran onb find v(on) at=192.45e-9
+let voa = opa - ona
+let voz = opz - onz
+let vob = opb - onb
+let slope = (voa - vob) / 0.15
 let gain = -slope
-let os = 1000 * icpt / slope
+let os = 1000 * ((voa + voz + vob) / 3) / slope
 * settling from the +-75 mV frames, halfway and at the end
-meas tran ap1 find v(op) at=92.45e-9
-meas tran an1 find v(on) at=92.45e-9
-meas tran ap2 find v(op) at=86.25e-9
-meas tran an2 find v(on) at=86.25e-9
-meas tran bp1 find v(op) at=292.45e-9
-meas tran bn1 find v(on) at=292.45e-9
-meas tran bp2 find v(op) at=286.25e-9
-meas tran bn2 find v(on) at=286.25e-9
-let dend = (ap1 - an1) - (bp1 - bn1)
-let dmid = (ap2 - an2) - (bp2 - bn2)
+meas tran oph find v(op) at=86.25e-9
+meas tran onh find v(on) at=86.25e-9
+meas tran obh find v(op) at=186.25e-9
+meas tran nbh find v(on) at=186.25e-9
+let dend = voa - vob
+let dmid = (oph - onh) - (obh - nbh)
 let rs = (dend - dmid) / dend
 let rs = max(min(rs, 0.99), 0.01)
 let xs = 2 * ln((1 - rs) / rs)
