@@ -4,7 +4,7 @@ Xbias vdda vbn vbp vbc vbpc vctref vrref 0 kaudra_bias
 
 * copies of the reference and of one tail
 Vm1 m1 0 0.5
-XMr m1 xbias.ng 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMr m1 xbias.ng 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=2 ad=0.49 as=0.49 pd=3.94 ps=3.94
 Vm2 m2 0 0.25
 XMt m2 vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=2 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 

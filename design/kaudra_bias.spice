@@ -2,24 +2,27 @@
 + rgm=80 rsr=330 rnc=700 rpc=540 rr1=320 rr2=500
 
 * constant-gm core
-* ng runs at the input pair's current density (same L), so the pair's gm
-* follows 1/R; res_high_po keeps its temperature coefficient in ngspice.
-XMP1 pg pg vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP2 ng pg vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMN2 pg ng nr nr sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* the nfets are four times the pair's length at its W/L: at l=0.5 their
+* threshold mismatch moved the current by 68% sigma, at l=2 by 11%
+XMP1 pg pg vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP2 ng pg vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=2 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMN2a pg ng nr nr sky130_fd_pr__nfet_01v8 w=1.68 l=2 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMN2b pg ng nr nr sky130_fd_pr__nfet_01v8 w=1.68 l=2 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMN2c pg ng nr nr sky130_fd_pr__nfet_01v8 w=1.68 l=2 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMN2d pg ng nr nr sky130_fd_pr__nfet_01v8 w=1.68 l=2 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XR nr vss vss sky130_fd_pr__res_high_po_0p35 l={rgm}
 
 * start-up
-* One l=12 pull-up starts the core within 25 ns of a 10 ns ramp at -40 C
-* and draws 0.9 uA at tt once XMS2 holds su low.
-XMS1 su vss vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The l=4 pull-up starts the core within 30 ns of a 10 ns ramp at -40 C and
+* draws about 3 uA once XMS2 holds su low; the l=2 kick limits the overshoot.
+XMS1 su vss vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS2 su ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS3 pg su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS3 pg su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * tail gate
 * fifteen tail fingers in series: a fifteenth of one finger's current, same narrow-width shift
-XMP3 vbn pg vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP3 vbn pg vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNT0 vbn vbn mnt1 vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMNT1 mnt1 vbn mnt2 vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMNT2 mnt2 vbn mnt3 vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -37,7 +40,7 @@ XMNT13 mnt13 vbn mnt14 vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10
 XMNT14 mnt14 vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * load gate, fifteen load fingers in series
-XMN3 vbp ng vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMN3 vbp ng vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=2 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XMPL0 vbp vbp mpl1 vdda sky130_fd_pr__pfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPL1 mpl1 vbp mpl2 vdda sky130_fd_pr__pfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPL2 mpl2 vbp mpl3 vdda sky130_fd_pr__pfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -55,15 +58,15 @@ XMPL13 mpl13 vbp mpl14 vdda sky130_fd_pr__pfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd
 XMPL14 mpl14 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * top-plate level: pair replica above the tails' headroom
-XMP4 vctref pg vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP4 vctref pg vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNR vctref vctref vsr vsr sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRS vsr vss vss sky130_fd_pr__res_high_po_0p35 l={rsr}
 
 * cascode gates
-XMP5 vbc pg vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP5 vbc pg vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNC vbc vbc nc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRC nc vss vss sky130_fd_pr__res_high_po_0p35 l={rnc}
-XMN4 vbpc ng vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMN4 vbpc ng vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=2 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XMPC vbpc vbpc npc vdda sky130_fd_pr__pfet_01v8 w=0.53 l=0.3 ad=0.15 as=0.15 pd=1.6 ps=1.6
 XRP vdda npc vss sky130_fd_pr__res_high_po_0p35 l={rpc}
 
