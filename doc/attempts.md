@@ -74,10 +74,12 @@ cascode), about 0.8 V. That is +-100 mV of residue at a gain of 8, where the
 | 4 | Redesigned amplifier (attempt 12 of row gain): pair of 4 x 8/0.5 um a side, tails of 8 x 5/2 um and loads of 9 x 8/1.5 um out of weak inversion, every unit its own instance; the offset read on the block bench ra_block (ra_offset is the same deck) | `signoff sim signoff/kaudra.toml ra_block --corner tt --samples 30`, schematic, 2026-12-23 | 2.71 mV (standard deviation of the printed values, 28 of 30 samples; two voided by a log of a negative number in x_settle, clamped since) | met on the schematic, little margin |
 | 5 | Tail and load currents up by half (attempt 17 of row gain) | `signoff sim signoff/kaudra_resamp.toml ra_block --corner tt` (30 samples), 2026-12-23 | 3.11 mV | missed |
 | 6 | Same cell; the block deck now holds the reference buffers, comparator 1 and the stage-2 reference switches (attempt 16 of row gain), so the buffers' mismatch moves VR and VCT too | same command, 2026-12-23 | 3.45 mV | missed |
+| 7 | Same amplifier; the block deck shortened to four frames at a 200 ps step (gain from the +-75 mV frames), then the bias generator's core moved from 0.5 um to 2 um devices, which cut the bias current's spread from 68% to 13% sigma | `signoff sim signoff/kaudra.toml ra_offset --corner tt` (30 samples), run folders build/s/rbmc (shortened deck, old bias) and build/s/rb7mc (new bias), 2026-12-23 | 3.43 mV, then 2.99 mV (gain over the samples 2.8 to 7.9, then 5.7 to 8.2) | met by 0.01 mV at tt |
 
 Analysis: two draws of 30 samples, 2.77 and 3.49 mV, put the sigma near 3 mV,
-at the limit. From the kit's mismatch coefficient, the pair alone gives about 1.2 mV (W*L = 16 um2 a
-device); the rest is the mismatch of the tail and load current sources,
+at the limit. A seeded run of 20 pairs of single 8/0.5 um fingers gave a
+gate-voltage difference of 3.6 mV sigma, so the pair of four fingers a side
+alone gives about 1.8 mV; the rest is the mismatch of the tail and load current sources,
 whose difference is integrated over the 12.5 ns window (the tails run near
 weak inversion, so their current matches poorly). A redesign with current
 sources of lower gm/Id and larger area must keep the output window, which

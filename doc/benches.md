@@ -109,10 +109,13 @@ switches of the cell's sizes, with the reference switch devices of
 kaudra_cdac5 held open on the bottom plates), with kaudra_bias, kaudra_refbuf for VR
 and VCT, kaudra_ratiming and boosters. The top plates rejoin VCT together
 with the amplifier's reset, as in the core. The residue is a step on the
-stage-1 bottom plates. After a warm-up frame, frames of 50 ns take rho =
-+75, -37.5, 0, +37.5, -75 mV. `gain` is the least-squares slope,
-`offset_mv` the intercept referred to the input, and `x_settle` is read from
-the output at half and at the end of the window. It reads only the outputs,
+stage-1 bottom plates. After a warm-up frame, three frames of 50 ns take
+rho = +75, 0 and -75 mV, at a maximum step of 200 ps. `gain` is the slope
+between the +-75 mV frames, `offset_mv` the mean of the three outputs referred
+to the input, and `x_settle` is read from the outputs of the +-75 mV frames at
+half and at the end of the window. The five-frame form at 20 ps gave 7.76 /
+7.69 / 8.30 at tt / ss_cold / ff_hot, the four-frame form 7.72 / 7.66 / 8.28
+(run folder build/s/rbnew, 2026-12-23, before the bias change). It reads only the outputs,
 so it runs on the extraction.
 
 ## Bias and references

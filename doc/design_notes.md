@@ -133,14 +133,26 @@ devices.
 
 ## Bias (kaudra_bias)
 
-A constant-gm generator (beta multiplier, K = 4) whose reference device has
-the pair's length and current density, so the pair's gm follows 1/R. R is a
-res_high_po resistor, whose temperature coefficient ngspice applies. The
-replicas of the tails and loads are fifteen real fingers in series, so each
-tail or load finger carries fifteen times the reference current and the
-narrow-width shift matches. With single narrow replicas the load current came
-out at 0.42 to 0.65 of the tail current. One long PMOS (l = 12 um) starts the
-generator within 25 ns of a supply ramp. The cell also gives the cascode
+A constant-gm generator (beta multiplier, K = 4) whose reference devices have
+the pair's W/L at four times its length (1.68/2 um), so the pair's gm still
+follows 1/R to within about 10% over the corners. R is a res_high_po
+resistor, whose temperature coefficient ngspice applies. The replicas of the
+tails and loads are fifteen real fingers in series, so each tail or load
+finger carries fifteen times the reference current and the narrow-width shift
+matches. With single narrow replicas the load current came out at 0.42 to
+0.65 of the tail current. A PMOS pull-up (l = 4 um) starts the generator
+within 30 ns of a supply ramp, through a long kick device (l = 2 um) that
+limits the overshoot.
+
+At the pair's own length (0.42/0.5 um reference, K = 4 at 0.5 um) the
+generator held its current within 0.80 to 0.87 uA over the corners, but the
+threshold mismatch of its small devices moved it by 68% sigma over 30 seeded
+samples, and the amplifier's gain with it (2.8 to 7.9 at tt). The longer
+devices give 13% sigma (`signoff sim signoff/kaudra.toml bias --corner tt
+--samples 30`, run folder build/s/v_P22S3l2_b) and 0.65 / 0.89 / 1.18 uA at
+ss_cold / tt / ff_hot.
+
+The cell also gives the cascode
 gates, the stage-1 top-plate level vctref (a pair replica above the tails'
 headroom) and vrref (0.61 VDDA). The tail current, vctref, the cascode gate
 and vrref were set on the block bench at the nine points (record of

@@ -98,6 +98,17 @@ and rise 1 ns in; bench_ctrl now does the same. ra_block stopped with
 a far level (three of nine points); it now runs gear with more iterations a
 step and tighter charge and current tolerances.
 
+**Bias current under mismatch.** Symptom: over 30 seeded samples of the
+block deck the amplifier's gain ran from 2.8 to 7.9 at tt, and the bias
+bench's current from 0.08 to 2.4 uA (68% sigma). Cause: the constant-gm
+core's reference devices were 0.42/0.5 um, whose threshold mismatch (about
+18 mV sigma) is a third of the 60 mV across its resistor, and the load and
+cascode mirrors copied the same small device. Fix: every nfet on the core's
+gate node is 1.68/2 um, the PMOS mirrors 2/2 um, so the current's spread is
+13% sigma and the gain's 5.7 to 8.2. The larger gates slowed the start-up
+(VCT 180 mV from its level at the end of the reset with 2/4 um PMOS
+mirrors), so the pull-up is shorter and the kick device longer.
+
 ## Comparator (kaudra_comparator)
 
 **Two nodes with one name.** Symptom: in reset the operating point had the
