@@ -30,6 +30,7 @@ attenuation (about 0.93 from its top-plate parasitics).
 | 15 | The reservoir charged above VDDA: a 10 pF MIM kick capacitor from rtop to a node driven to VDDA while ampd is high, rbot held at VSS while the kick moves (XMRB 100 um), the load and cascode gate lines sampled and tied to rtop, two units a side from the kick to the cascode sources to centre the output common mode; a copy of the cell (kaudra_resamp_hv) on a copy of the block bench with +-112.5 and +-150 mV frames | ngspice on copies of the run decks of `signoff sim signoff/kaudra_resamp.toml ra_block --schematic --samples 0` at ss_cold 1.62 V, tt 1.8 V and ff_hot 1.62 V, 2026-12-23 (cell and bench kept on the work branch hB, not in the product) | slope over +-150 mV at ss_cold 1.62 V 7.62 (6.21 without the kick), block gain 8.00; at tt 1.8 V 7.29 and at ff_hot 1.62 V 7.46 (block gain) | not adopted: the fixed kick puts 2.15 V across the load switch and the reservoir at tt 1.8 V (1.98 V allowed); sized for 1.8 V (4 pF) it still misses at 1.98 V; it costs 139 uW at tt and 232 uW at ss_cold 1.62 V at 10 MS/s (halved from the bench's 20 MHz frames, a calculation), against 190 uW for the whole analog part; the slope at ss_cold moves by 0.6 with the release time of rbot |
 | 16 | The block bench made to match the core: the levels from kaudra_refbuf instead of the bias outputs with their own decoupling, comparator 1 idle on the top plates, the stage-2 reference switches open on the bottom plates, and the top plates rejoining VCT together with the amplifier's reset (they had rejoined 1.25 ns later, which left VCT 65 mV low in the bench) | `signoff sim signoff/kaudra_resamp.toml ra_block --corner tt,ss_cold,ff_hot --at vdd=1.62,1.8,1.98 --samples 0`, 2026-12-23 | block gain 6.92 / 7.48 / 7.71 at tt, 7.24 / 7.83 / 8.09 at ss_cold, 6.55 / 6.92 / 7.16 at ff_hot (the whole core, attempt 13: 6.56 / 7.18 / 7.47 at tt, 7.80 / 8.09 at ss_cold 1.8 / 1.98 V, 5.66 at ff_hot 1.62 V) | bench adopted: it explains most of the gap of attempt 13. The top plates sit 65 mV higher in the core, which alone costs 6.6% (measured by offsetting VCT in the old bench); comparator 1's inputs cost 2.5% and the reference switches 1% |
 | 17 | Tail and load currents up by half (their replicas in kaudra_bias are fifteen fingers in series instead of ten), VCT 25 mV lower (rsr 330), the cascode gate 20 mV lower (rnc 700), VR at 0.61 VDDA instead of 0.58 (rr1 320); chosen from block runs of VCT -0.1 V, VR 0.62 VDDA and currents x1.5 and x2 on their own | block: same command; core: `signoff sim signoff/kaudra.toml ra_gain --corner tt,ss_cold,ff_hot`, 2026-12-23 | block 7.40 / 7.76 / 7.98 (tt), 7.69 / 8.08 / 8.26 (ss_cold), 7.66 / 8.02 / 8.30 (ff_hot), x_settle 4.0 to 4.4 at tt and ss_cold, 3.2 to 3.4 at ff_hot; core gain_nominal 6.98 / 7.43 / 7.72 (tt), 7.57 / 8.04 / 8.24 (ss_cold), 6.48 / 6.91 / 7.25 (ff_hot), gain 5.69 to 7.37 | adopted: gain_nominal met at four of nine points (two before). VCT lower by 0.1 V gave block gains up to 8.70 with x_settle 2.5 at ff_hot: the tails leave saturation and carry a differential current, so the gain grows with time instead of settling to the capacitor ratio; twice the current did the same at ff_hot |
+| 18 | The bias generator's core at 2 um instead of 0.5 um (row offset, attempt 7), which cuts the bias current's mismatch spread from 68% to 13% sigma but lets it follow the corners (0.65 / 0.89 / 1.18 uA at ss_cold / tt / ff_hot, from 0.80 / 0.85 / 0.87) | `signoff sim signoff/kaudra.toml ra_gain --corner tt,ss_cold,ff_hot -j 2`, run folder build/s/rg7, 2026-12-23 | gain 5.66 / 6.37 / 6.77 at tt, 6.30 / 6.91 / 6.82 at ss_cold, 4.59 / 5.55 / 6.27 at ff_hot; gain_nominal 7.00 / 7.47 / 7.76 at tt, 7.50 / 7.93 / 8.04 at ss_cold, 5.92 / 6.87 / 7.35 at ff_hot | adopted: under mismatch the block gain at tt ran from 2.8 to 7.9 with the old core and runs from 5.7 to 8.2 with the new one; at the corners gain_nominal is met at 3 of 9 points (4 before), with ff_hot 1.62 V 0.57 lower, because the tails carry more current there |
 
 The whole core still reads below the block bench at ff_hot (6.48 against 7.66
 at 1.62 V): its gate division there is 0.86 against 0.93 at ss_cold and its
