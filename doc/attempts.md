@@ -54,9 +54,12 @@ against their levels at 2.4 us.
 | # | what | run | reset_error_mv at tt / ss_cold / ff_hot | outcome |
 |---|---|---|---|---|
 | 1 | VCM buffer's sink XMDS a whole unit (l = 2 instead of 4) | CI run of ab35d55, 2026-12-23 | 1.9 / 2.6 / 3.4 | not adopted: VCT 12 mV higher, block gain down by up to 7% at ff_hot, gain_order 1.12% |
-| 2 | VCM buffer's input pair half as wide (2/1 um instead of 4/1 um), sink back at half a unit | `signoff sim signoff/kaudra.toml refbuf_stab --corner ss_cold` (build/hB/rb_ss), the same at tt (rb_tt) and ff_hot (rb_ff_hot); `signoff sim signoff/kaudra.toml ra_offset --corner tt --samples 0` (build/hB/ra_tt) and at ff_hot (ra_ff_hot), 2026-12-23 | 2.70 / 1.99 / 3.34 | adopted: VCT within 0.16 mV of its level before, block gain 7.76 at tt and 8.30 at ff_hot as before |
+| 2 | VCM buffer's input pair half as wide (2/1 um instead of 4/1 um), sink back at half a unit | `signoff sim signoff/kaudra.toml refbuf_stab --corner ss_cold` (build/hB/rb_ss), the same at tt (rb_tt) and ff_hot (rb_ff_hot); `signoff sim signoff/kaudra.toml ra_offset --corner tt --samples 0` (build/hB/ra_tt) and at ff_hot (ra_ff_hot), 2026-12-23 | 2.70 / 1.99 / 3.34; with the bias core of attempt 18 of row gain (merge 31ccb66, build/hB/rbm_tt, rbm_ss, rbm_ff_hot) 1.43 / 2.08 / 3.34 | adopted: VCT within 0.16 mV of its level before, block gain 7.76 at tt and 8.30 at ff_hot as before; after the merge 7.68 and 7.65 (build/hB/ram_tt, ram_ff_hot), as on main |
 
-Before attempt 2 the error at ss_cold came through vctref. The pair's gate
+With the bias core of attempt 18 of row gain and the 4/1 um pair, the error
+at ss_cold is 8.48 mV (ngspice on a copy of the run deck of build/hB/rbm_ss),
+so the narrower pair is still needed. Before attempt 2 the error at ss_cold
+came through vctref. The pair's gate
 charge during the buffer's start-up left vctref 3.2 mV low at 200 ns, and VCT,
 still following its swing, stood 3.7 mV lower again. With the narrower pair vctref is within 0.4 mV of
 its level at 200 ns. The rest of the error at tt and ff_hot is the

@@ -39,28 +39,26 @@ params = {vddd = 1.62, vrefp = 1.5, vrefn = 0.3, vcm_in = 0.9, rref = 100, rsig 
 
 ## Commands
 
-The runs were made from the project root at commit 5dce02c, after
+The runs were made from the project root at commit 31ccb66, after
 `make build` (the logic for the co-simulating benches) and `make layout`
 (`build/layout/kaudra_resamp.gds`). Every bench that holds the residue
 amplifier (ra_offset, samp_delay, adc_dc) therefore simulates it from its
-extraction, and every other block from its schematic. adc_dc was repeated at
-commit b2a1e5a, which only adds `as_printed` for level_error_mv to the
-adc_dc bench (see reset_levels below). Both adc_dc runs printed the same
-figures, and the table gives the second run's verdicts.
-adc_dc ran on two cores, and the other benches ran beside it on one core,
-one after another. Note that the benches with XSPICE logic need ngspice's
-own start-up file, so `SPICE_SCRIPTS` must not point elsewhere.
+extraction, and every other block from its schematic. adc_dc ran on two
+cores, and the other benches ran beside it on one core, one after another.
+Note that the benches with XSPICE logic need ngspice's own start-up file, so
+`SPICE_SCRIPTS` must not point elsewhere. The bias bench also runs the 30
+mismatch samples of row bias_spread at each crossing.
 
 ```sh
 make build layout
-signoff sim crossings/kaudra_crossings.toml adc_dc --corner ss_cold_low,ff_hot_low -j 2 --out build/hB/x_adc_dc2
-signoff sim crossings/kaudra_crossings.toml ra_offset --corner ss_cold_low,ff_hot_low --samples 0 -j 1 --out build/hB/x_ra_offset
-signoff sim crossings/kaudra_crossings.toml bias --corner ss_cold_low,ff_hot_low -j 1 --out build/hB/x_bias
-signoff sim crossings/kaudra_crossings.toml bias_startup --corner ss_cold_low,ff_hot_low -j 1 --out build/hB/x_bias_startup
-signoff sim crossings/kaudra_crossings.toml refbuf_stab --corner ss_cold_low,ff_hot_low -j 1 --out build/hB/x_refbuf_stab
-signoff sim crossings/kaudra_crossings.toml cmp_decide --corner ss_cold_low,ff_hot_low -j 1 --out build/hB/x_cmp_decide
-signoff sim crossings/kaudra_crossings.toml switch_ron --corner ss_cold_low,ff_hot_low -j 1 --out build/hB/x_switch_ron
-signoff sim crossings/kaudra_crossings.toml samp_delay --corner ss_cold_low,ff_hot_low -j 1 --out build/hB/x_samp_delay
+signoff sim crossings/kaudra_crossings.toml adc_dc --corner ss_cold_low,ff_hot_low -j 2 --out build/hB/xm_adc_dc
+signoff sim crossings/kaudra_crossings.toml ra_offset --corner ss_cold_low,ff_hot_low --samples 0 -j 1 --out build/hB/xm_ra_offset
+signoff sim crossings/kaudra_crossings.toml bias --corner ss_cold_low,ff_hot_low -j 1 --out build/hB/xm_bias
+signoff sim crossings/kaudra_crossings.toml bias_startup --corner ss_cold_low,ff_hot_low -j 1 --out build/hB/xm_bias_startup
+signoff sim crossings/kaudra_crossings.toml refbuf_stab --corner ss_cold_low,ff_hot_low -j 1 --out build/hB/xm_refbuf_stab
+signoff sim crossings/kaudra_crossings.toml cmp_decide --corner ss_cold_low,ff_hot_low -j 1 --out build/hB/xm_cmp_decide
+signoff sim crossings/kaudra_crossings.toml switch_ron --corner ss_cold_low,ff_hot_low -j 1 --out build/hB/xm_switch_ron
+signoff sim crossings/kaudra_crossings.toml samp_delay --corner ss_cold_low,ff_hot_low -j 1 --out build/hB/xm_samp_delay
 ```
 
 ## Results
@@ -68,18 +66,20 @@ signoff sim crossings/kaudra_crossings.toml samp_delay --corner ss_cold_low,ff_h
 Verdicts are those of the `row` lines that signoff printed. Note that the
 locked file limits dc_typical to tt, and `--corner` replaces a row's own
 corners, so signoff judged it at the crossings as well. No row of
-`signoff/kaudra.toml` reads ra_offset. Its gain is judged by block_gain
-(7.52 to 8.48) in `signoff/kaudra_resamp.toml` at that configuration's own
-corners, and it is listed here against that range.
+`signoff/kaudra.toml` reads ra_offset. Its gain (the slope over +-75 mV of
+residue) is judged by block_gain (7.52 to 8.48) in
+`signoff/kaudra_resamp.toml` at that configuration's own corners, and it is
+listed here against that range.
 
 | Bench | Row | Figure | Limit | ss_cold_low | ff_hot_low | Source | Verdict |
 |---|---|---|---|---|---|---|---|
-| ra_offset | (block_gain) | gain | 7.52 to 8.48 | 5.66 | 7.52 (7.5154) | extracted amplifier | below the range at both, not judged |
-| ra_offset | none | offset_mv | | -0.62 | -0.81 | extracted amplifier | not judged |
-| bias | bias_current | ibias_ua | 0.6 to 1.2 uA | 1.13 | 0.576 | schematic | missed at ff_hot_low |
+| ra_offset | (block_gain) | gain | 7.52 to 8.48 | 6.83 | 7.13 | extracted amplifier | below the range at both, not judged |
+| ra_offset | none | offset_mv | | -1.37 | -0.93 | extracted amplifier | not judged |
+| bias | bias_current | ibias_ua | 0.6 to 1.2 uA | 0.918 | 0.812 | schematic | met |
+| bias | bias_spread | sigma/mean of ibias_ua, 30 samples | at most 0.2 | 0.179 | 0.136 | schematic | met |
 | bias_startup | bias_startup | startup_ok | at least 1 | 1 | 1 | schematic | met |
 | refbuf_stab | buf_pm | phase_margin_deg | at least 45 deg | 69.5 | 64.5 | schematic | met |
-| refbuf_stab | buf_precharge | reset_error_mv | at most 5 mV | 1.82 | 1.68 | schematic | met |
+| refbuf_stab | buf_precharge | reset_error_mv | at most 5 mV | 1.82 | 3.33 | schematic | met |
 | cmp_decide | cmp_time | t_decide_ns | at most 3 ns | 1.61 | 1.04 | schematic | met |
 | cmp_decide | cmp_wrong | wrong_decisions | at most 0 | 0 | 0 | schematic | met |
 | cmp_decide | cmp_hold | hold_ns | at least 1 ns | 6.56 | 6.42 | schematic | met |
@@ -88,49 +88,41 @@ corners, and it is listed here against that range.
 | switch_ron | flat_s1cm | ron_s1cm_flat_pct | at most 20 % | 21.98 | 9.32 | schematic | missed at ss_cold_low |
 | switch_ron | flat_s2bus | ron_s2bus_flat_pct | at most 20 % | 1.41 | 0.516 | schematic | met |
 | switch_ron | flat_s2vr | ron_s2vr_flat_pct | at most 20 % | 19.63 | 9.22 | schematic | met |
-| samp_delay | samp_delay_sens | tp_delay_sens_ps | at most 100 ps | 46.5 | 38.9 | extracted amplifier | met |
-| adc_dc | dc_typical | max_error_lsb | at most 1 LSB | 3 | 1 | extracted amplifier | missed at ss_cold_low |
-| adc_dc | dc_corners | max_error_lsb | at most 2 LSB | 3 | 1 | extracted amplifier | missed at ss_cold_low |
-| adc_dc | overrange | overrange_errors | at most 0 | 2 | 0 | extracted amplifier | missed at ss_cold_low |
-| adc_dc | reset_levels | level_error_mv | at most 2 mV | 0.049 | 0.040 | extracted amplifier | met |
+| samp_delay | samp_delay_sens | tp_delay_sens_ps | at most 100 ps | 48.3 | 37.4 | extracted amplifier | met |
+| adc_dc | dc_typical | max_error_lsb | at most 1 LSB | 2 | 1 | extracted amplifier | missed at ss_cold_low |
+| adc_dc | dc_corners | max_error_lsb | at most 2 LSB | 2 | 1 | extracted amplifier | met |
+| adc_dc | overrange | overrange_errors | at most 0 | 0 | 0 | extracted amplifier | met |
+| adc_dc | reset_levels | level_error_mv | at most 2 mV | 0.043 | 0.043 | extracted amplifier | met |
 | adc_dc | wakeup | wakeup_ns | at most 300 ns | 158 | 158 | extracted amplifier | met |
 
-Five rows miss at a crossing: dc_typical, dc_corners, overrange and
-flat_s1cm at ss_cold_low, and bias_current at ff_hot_low. The amplifier's
-block gain is below block_gain's range at both crossings.
+Two rows miss at a crossing, both at ss_cold_low: dc_typical and flat_s1cm.
+The amplifier's block gain is below block_gain's range at both crossings.
 
 ## Rows missed at a crossing
 
-**Interstage gain, dc_typical, dc_corners and overrange at ss_cold_low.** The
-codes miss by up to 3 LSB at the ends of the stage-1 intervals (47 reads 44,
-64 reads 67, 128 reads 131), which is the signature of a low interstage gain,
-and the block gain is 5.66 there. Two more ra_offset runs at ss, -40 C and
-1.62 V, from a scratch configuration like the one above, separate the two
-kinds of passive.
+**dc_typical at ss_cold_low, and the block gain.** The worst code is 2 LSB
+off (code 47 reads 45), at the end of a stage-1 interval, where a low
+interstage gain shows first. dc_corners (2 LSB) is met at its limit. The
+block gain is 6.83 at ss_cold_low. Three more ra_offset runs at ss, -40 C and
+1.62 V, one from `signoff/kaudra.toml` at ss_cold and two from a scratch
+configuration like the one above, separate the two kinds of passive.
 
 | res | cap | block gain | run |
 |---|---|---|---|
-| high | high | 7.69 | `signoff sim signoff/kaudra.toml ra_offset --corner ss_cold --samples 0` (build/hB/ra_ss) |
-| low | high | 7.22 | build/hB/split_reslow |
-| high | low | 6.60 | build/hB/split_caplow |
-| low | low | 5.66 | build/hB/x_ra_offset |
+| high | high | 7.65 | `signoff sim signoff/kaudra.toml ra_offset --corner ss_cold --samples 0` (build/hB/ram_ss) |
+| low | high | 7.46 | build/hB/splitm_reslow |
+| high | low | 7.09 | build/hB/splitm_caplow |
+| low | low | 6.83 | build/hB/xm_ra_offset |
 
-Low resistors raise the constant-gm current (1.13 uA against 0.80 uA at
-ss_cold) and lift VCT (1.103 V against 1.067 V), and a higher VCT costs gain
-(record of attempts, row gain, attempt 16). How low capacitors cost 14% of a
-gain that should follow a capacitor ratio was not traced. Two over-range
-frames are wrong, as at the locked ss_cold corner, and the recovery frame
-reads 124 where 127 is due. Not mended, because the cause is in the
-amplifier and its bias, not a small fix.
-
-**bias_current at ff_hot_low.** The constant-gm current is 0.576 uA with the
-resistors high at 85 C. Over the two crossings it spans 0.576 to 1.13 uA,
-a ratio of 1.97 where the row allows 2.0, so a current about 5% higher at
-every corner would just meet both. Not mended, because that moves the
-amplifier's currents at every corner. The block gain at ff_hot_low is
-7.5154, just below block_gain's range. It is 7.66 at ff_hot with VDDA at
-1.62 V and the passives low (build/hB/ra_ff_hot_162), so most of the
-shortfall is the low supply that row gain already misses.
+Low resistors raise the bias current (0.92 uA at ss_cold_low against
+0.65 uA at ss_cold) and lift VCT (1.024 V against 0.991 V), and a higher VCT
+costs gain (record of attempts, row gain, attempt 16). How low capacitors
+cost 7% of a gain that should follow a capacitor ratio was not traced. At
+ff_hot_low the block gain is 7.13. With the passives low at ff, 85 C and
+1.62 V it is 6.20 (build/hB/ram_ff_hot_162), and at the locked ff_hot corner
+(1.98 V) 7.65 (build/hB/ram_ff_hot), so there the low supply, which row gain
+already misses, is the cause. Not mended, because the cause is in the
+amplifier and its bias.
 
 **flat_s1cm at ss_cold_low.** 21.98%, as at the locked ss_cold corner
 (21.9%). It is the open failure of the stage-1 top-plate switches (body
@@ -138,19 +130,22 @@ effect), recorded in the design failures.
 
 ## Mended
 
-**reset_levels not measured.** In the first adc_dc run (build/hB/x_adc_dc)
-signoff printed no verdict for reset_levels, because level_error_mv read
-0.049 and 0.040 mV against a limit of 2 mV at both crossings, and signoff
-takes a figure that far below its limit for one that lost its unit prefix.
+**reset_levels not measured.** In a first run of adc_dc at commit 5dce02c
+(build/hB/x_adc_dc, before the bias change of commit e255ddd) signoff
+printed no verdict for reset_levels, because level_error_mv read 0.049 and
+0.040 mV against a limit of 2 mV at both crossings, and signoff takes a
+figure that far below its limit for one that may have lost its unit prefix.
 The deck prints the error in mV. `as_printed = ["level_error_mv"]` in the
 adc_dc bench of `signoff/kaudra.toml` lets signoff judge it as printed.
 
 ## Earlier runs
 
-The same benches ran once at commit 3a27351 on the schematic, before the
-amplifier's redesign (attempts 12 to 17 of row gain) and before the VCM
-buffer's narrower pair. They missed bias_current (0.576 uA) and
-samp_delay_sens at ff_hot_low, and dc_typical, dc_corners (5 LSB), overrange,
-wakeup (758 ns), flat_s1cm and samp_delay_sens at ss_cold_low. samp_delay
-now reads one frame later and the reservoir is charged through the reset
-(design failures), and wakeup and samp_delay_sens are met at both crossings.
+The same benches ran at commit 5dce02c, before the bias generator's core
+moved to 2 um devices (build/hB/x_*, with adc_dc repeated at b2a1e5a in
+build/hB/x_adc_dc2). They missed bias_current (0.576 uA) at ff_hot_low, and
+dc_typical and dc_corners (3 LSB), overrange (2), and flat_s1cm at
+ss_cold_low, with block gains of 5.66 and 7.52. The first runs, at commit
+3a27351 on the schematic before the amplifier's redesign, also missed
+wakeup (758 ns) and samp_delay_sens at ss_cold_low. samp_delay now reads one
+frame later and the reservoir is charged through the reset (design
+failures), and both rows are met at both crossings.

@@ -371,3 +371,6 @@ drain reach it through the pair's gate capacitance. Fix: the VCM buffer's
 pair is half as wide (2/1 um). reset_error_mv reads 2.70 / 1.99 / 3.34 at
 tt / ss_cold / ff_hot (refbuf_stab runs in build/hB/rb_tt, rb_ss and
 rb_ff_hot), VCT moves by 0.16 mV at most, and the block gain is unchanged.
+With the bias core at 2 um (bias current under mismatch, above) it reads
+1.43 / 2.08 / 3.34 (build/hB/rbm_tt, rbm_ss and rbm_ff_hot), where the
+4/1 um pair would read 8.48 mV at ss_cold.
