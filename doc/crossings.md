@@ -144,8 +144,9 @@ The same benches ran at commit 5dce02c, before the bias generator's core
 moved to 2 um devices (build/hB/x_*, with adc_dc repeated at b2a1e5a in
 build/hB/x_adc_dc2). They missed bias_current (0.576 uA) at ff_hot_low, and
 dc_typical and dc_corners (3 LSB), overrange (2), and flat_s1cm at
-ss_cold_low, with block gains of 5.66 and 7.52. The first runs, at commit
-3a27351 on the schematic before the amplifier's redesign, also missed
-wakeup (758 ns) and samp_delay_sens at ss_cold_low. samp_delay now reads one
+ss_cold_low, and the block gain was 5.66 at ss_cold_low and 7.52 at
+ff_hot_low. The first runs, at commit 3a27351 on the schematic before the
+amplifier's redesign, also missed wakeup (758 ns) at ss_cold_low and
+samp_delay_sens at both crossings. samp_delay now reads one
 frame later and the reservoir is charged through the reset (design
 failures), and both rows are met at both crossings.
