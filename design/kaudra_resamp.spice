@@ -1,8 +1,7 @@
 .subckt kaudra_resamp inp inn outp outn vr rst rstb ampd ampb ampc bst vbn vbp vbc vbpc vdda vss
 
 * input pair, one finger an instance
-* each side's body is its own source, in its own isolated p-well; the deep
-* n-well around them is on rtop
+* each side's body is its own source, in its own isolated p-well
 XM1p0 dp inp sp sp sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM1p1 dp inp sp sp sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM1p2 dp inp sp sp sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -255,11 +254,4 @@ XMRDp outp bst vr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 XMRDn outn bst vr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRSp sp rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRSn sn rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* cascode source reset, against a small sink so that the level does not
-* depend on the reset's length
-XMRCp cp rst kp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMRCn cn rst kn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMKp kp vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMKn kn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends kaudra_resamp

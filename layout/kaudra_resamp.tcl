@@ -36,10 +36,6 @@ set pieces {
   MCp   nfet 8  0.3  4 outp vbc  cp   vss
   MCn   nfet 8  0.3  4 outn vbc  cn   vss
   MRDn  nfet 2  0.15 1 outn bst  vr   vss
-  MRCp  nfet 0.5 0.15 1 cp   rst  kp   vss
-  MRCn  nfet 0.5 0.15 1 cn   rst  kn   vss
-  MKp   nfet 0.5 4    1 kp   vbn  vss  vss
-  MKn   nfet 0.5 4    1 kn   vbn  vss  vss
   MDp1  nfet 8  0.15 1 cp   ampd dp   vss
   MDp2  nfet 8  0.15 1 cp   ampd dp   vss
   MDn1  nfet 8  0.15 1 cn   ampd dn   vss
@@ -70,7 +66,7 @@ set rows {
   {CR13 CR14 CR15}
   {MLp MSLp1 MSLp2 MSLp3 MRT MSLn1 MSLn2 MSLn3 MLn}
   {MPCp MPCn}
-  {MKp MRCp MRDp MCp MCn MRDn MRCn MKn}
+  {MRDp MCp MCn MRDn}
   {MDp1 MDp2 MDn1 MDn2}
   {{DA1 A1} {DB1 B1} {B2 DB2} {A2 DA2}}
   {MRSp MTp MRB MTn MRSn}
@@ -268,7 +264,7 @@ foreach row $rows {
   set gates [nets_of $row gate]
   set lower [nets_of $row diffusion]
   set well [expr {[llength [lindex $row 0]] > 1}]
-  if {$well} { set lower [mirrored [lsort -unique [concat $lower rtop]]] }
+  if {$well} { set lower [mirrored [lsort -unique [concat $lower vdda]]] }
   set y [expr {$y - $halo - [llength $gates] * $pitch - $halo}]
   set gate_channel [llength $channels]
   set lower_channel [expr {$gate_channel + 1}]
@@ -303,9 +299,7 @@ foreach row $rows {
     set x [expr {$x - $gap + $separation}]
   }
 
-  # deep n-well around the pair, with n-well walls between the sides' p-wells;
-  # it is tied to rtop, not vdda, so that a supply step during amplification
-  # does not reach the pair's sources through the well junctions
+  # deep n-well around the pair, with n-well walls between the sides' p-wells
   if {$well} {
     set x1 [expr {[lindex $wells 0 0] - [u 1.73]}]
     set x2 [expr {[lindex $wells end 1] + [u 1.73]}]
@@ -322,7 +316,7 @@ foreach row $rows {
     set cy [expr {$y1 - 6}]
     rect viali [expr {$cx - 17}] [expr {$cy - 17}] [expr {$cx + 17}] [expr {$cy + 17}]
     rect m1 [expr {$cx - 23}] [expr {$cy - 29}] [expr {$cx + 23}] [expr {$cy + 29}]
-    lappend terminals [list rtop $cx [expr {$cy - 29}] m1 $lower_channel]
+    lappend terminals [list vdda $cx [expr {$cy - 29}] m1 $lower_channel]
     set bottom [expr {$y1 - [u 0.5]}]
   }
 
