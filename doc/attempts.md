@@ -54,6 +54,24 @@ cascode), about 0.8 V. That is +-100 mV of residue at a gain of 8, where the
 | 4 | Redesigned amplifier (attempt 12 of row gain), load gate vbp and PMOS cascode gate decoupled to VDDA; the bench now starts from the reset state and compares each step frame with a reference frame that has no step next to it | `signoff sim signoff/kaudra.toml ra_supply --corner tt`, 2026-12-23 | 0.48 tt | missed: the loads sit on the floating reservoir, which does not follow VDDA during amplification, while their gates did, so a 100 mV step moved the loads' Vsg by 100 mV |
 | 5 | vbp and vbpc decoupled to VSS (8 NMOS capacitors of 10 x 10 um each) instead of VDDA, so their gates hold during a fast step as the reservoir does | `signoff sim signoff/kaudra.toml ra_supply --corner tt,ff_hot --schematic`, 2026-12-23 | 0.090 tt, 0.103 ff_hot | met |
 | 6 | Attempt 17 of row gain, the reservoir charged through the reset, and bench_ctrl's reset windows rising 1 ns in as the logic's do | `signoff sim signoff/kaudra.toml ra_supply --corner tt,ss_cold,ff_hot`, 2026-12-23 | 0.65 tt, 0.45 ss_cold, 0.61 ff_hot | missed: the stepped frames differ from their neighbours by about 0.1 LSB at tt, but the first conversion after the reset, the reference frame, differs from the second because the cascode sources are not reset (design failures) |
+| 7 | The cascode sources cp and cn tied to VR while bst is high (nfet 0.5/0.15 a side, drawn in the cascode row) | `signoff sim signoff/kaudra.toml ra_supply --corner tt` (then ss_cold, ff_hot), runs build/hA/rs_tt, rs_ss, rs_ff, 2026-12-23 | 0.240 tt, 0.227 ss_cold, 0.603 ff_hot | not adopted: the reference frame now matches the second at tt and ff_hot (ref_drift 0.020 and 0.033 LSB), but VR is 0.29 V (tt) to 0.44 V (ff_hot) above the level the sources hold after a conversion. The output common mode rose 62 mV at tt and 93 mV at ff_hot, the bench's gain estimate fell from 6.94 to 6.45 at tt, and at ff_hot the high output compressed under the step (design failures) |
+| 8 | The sources pulled during rst through a switch (nfet 0.5/0.15) to a sink (nfet 0.5/2, gate vbn) instead, so each settles within a few ns where its cascode carries the sink's current (0.71 V at tt, 0.74 V at ss_cold, 0.65 V at ff_hot), whatever the reset's length; layout 43575 um2, drc, lvs and pex pass (build/hA/lay4) | same command, runs build/hA/rs8_tt, rs8_ss, rs8_ff, 2026-12-23 | 0.090 tt, 0.695 ss_cold, 0.208 ff_hot | not adopted, missed at ss_cold: the reference frame matches at tt and ff_hot, but at ss_cold the lower output common mode (0.89 V against 0.96 V in attempt 7) leaves the low output where the gain follows the common mode, and the step moves the common mode by about 20 to 30 mV. ra_gain at tt (build/hA/rg8_tt): gain 5.73 / 6.51 / 7.02, gain_nominal 6.88 / 7.38 / 7.66 at 1.62 / 1.8 / 1.98 V, vr_drift 9.8 / 8.4 / 8.0 mV (the sink draws about 1.4 uA a side from VR during the reset at tt) |
+| 9 | The sink halved (nfet 0.5/4, about 0.7 uA a side at tt) to raise the sources' level and halve the load on VR, and the pair's deep n-well tied to rtop instead of VDDA, which took about 7 mV of the common-mode kick at ff_hot (copies of the run decks in build/hA/scr); drc, lvs and pex pass (build/hA/lay9) | same command, runs build/hA/rs9_tt, rs9_ss, rs9_ff, 2026-12-23 | 0.100 tt, 0.441 ss_cold, 0.215 ff_hot | not adopted, reverted: missed at ss_cold for the cause of attempt 8 (design failures, output common mode moves with a supply step), and two met figures were lost at ss_cold 1.62 V. ra_offset with `--samples 0` (build/hA/ro9_tt, ro9_ss, ro9_ff): block gain 7.71 / 7.61 / 8.26 and offset -1.77 / -1.19 / -1.73 mV at tt / ss_cold / ff_hot, against 7.76 / 7.69 / 8.30 and -1.31 / -0.91 / -1.19 mV before (build/hA/ro_base). ra_gain (build/hA/rg9_tt, rg9_ss): gain_nominal 6.92 / 7.38 / 7.65 at tt and 7.52 / 8.00 / 8.20 at ss_cold for 1.62 / 1.8 / 1.98 V, vr_drift 8.2 / 7.2 / 6.9 and 10.3 / 7.5 / 6.6 mV; before the change ss_cold 1.62 V read gain_nominal 7.61 and vr_drift 8.9 mV (build/hA/rg_base_ss), so vr_drift went over its 10 mV and gain_nominal under 7.52 (7.516) there. The sink's load on VR during the reset and the lower common mode at ss_cold cause both |
+
+The reset level trades ss_cold against ff_hot. Each volt on the sources at the
+end of the reset lifts the outputs' common mode by about 0.2 V. Interpolating
+attempts 7 and 8, ss_cold needs a common mode of at least 0.95 V (sources near
+0.96 V) and ff_hot at most 1.17 V (sources below about 0.67 V), so no single
+level meets both. The booster level vbl (0.45 VDDA) was tried as the reset
+level in copies of the tt and ff_hot run decks and not kept, because it sags
+by about 80 mV under the boosters' load over the first frames after the reset,
+so the reference frame still differed from the second (0.09 LSB at tt, 0.18
+at ff_hot).
+
+A weaker sink lifts the level at ss_cold only slowly (about 30 mV for a
+fourfold cut in current): with 0.5/8 um the copies of the run decks read
+0.59 LSB at ss_cold and 0.26 at ff_hot. Attempt 7 draws no static current
+from VR and needs no sink, but its common mode is too high at tt and ff_hot.
 
 ## Rows flat_s1in, flat_s1cm, flat_s2bus, flat_s2vr (project rows, 20%)
 

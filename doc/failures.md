@@ -86,8 +86,47 @@ reads 38 mV of output apart from the second. Cause, from the amplifier's
 nodes saved in a copy of the bench without steps (tt): the cascode sources cp
 and cn are not reset. After a conversion they hold about 0.81 V into the next
 one, but after the long reset the cascodes pull them up to 1.04 V, so the
-first amplification starts from another charge on them. Fix: open (a reset of
-cp and cn to a fixed level every conversion, in the drawn cell).
+first amplification starts from another charge on them. Fix: open. Pulling
+each source through a switch to a small sink on vbn while rst is high makes
+the first and second conversions agree within 0.03 LSB at tt and ff_hot, but
+the sink cost other rows at ss_cold 1.62 V (below, and record of attempts,
+row supply_step, attempts 7 to 9).
+
+**Cascode sources reset to VR.** Symptom: with cp and cn tied to VR during
+the reset, the reference frame matched the second, but ra_supply read
+0.60 LSB at ff_hot and its gain estimate fell from 6.94 to 6.45 at tt (runs
+build/hA/rs_tt and rs_ff). Cause: VR is 0.29 V (tt) to 0.44 V (ff_hot) above
+the level the sources hold after a conversion. The pair first discharges the
+sources and only then draws on the outputs, so the outputs' common mode rose
+by 62 to 93 mV, and at ff_hot the high output sat where the step compressed
+it. Fix: not adopted; the sources were reset against a sink instead.
+
+**Cascode source sink loads VR.** Symptom: with the sources reset against a
+0.5/4 um sink on vbn, ra_gain at ss_cold 1.62 V read vr_drift 10.3 mV and
+gain_nominal 7.516, against 8.9 mV and 7.61 without it (build/hA/rg9_ss and
+rg_base_ss); with a 0.5/2 sink vr_drift read 9.8 mV at tt 1.62 V. Cause: the
+sink's current (about 0.6 uA a side at ss_cold) flows from VR through the
+output reset switches and the cascodes for the whole reset, and the lower
+output common mode costs gain where the low output compresses. Fix: reverted.
+
+**Output common mode moves with a supply step (open).** Symptom: with the
+reference frame fixed, ra_supply still misses at ss_cold (0.70 LSB with the
+sink of attempt 8, 0.44 with that of attempt 9), where a step of either sign
+moves the output difference by 25 to 32 mV while the frames around it agree
+within 3 mV. Cause, from the amplifier's nodes saved in copies of the run
+decks (build/hA/scr): a 100 mV step during amplification moves the outputs'
+common mode by 20 to 40 mV. At ff_hot about 15 mV of it comes from ampd and
+ampc, whose high level is VDDA, through the drain switches and the
+compensation units, about 7 mV from the pair's deep n-well on VDDA (tied to
+rtop in attempt 9), and the rest follows VR, which rises 24 mV within the
+amplification and reaches the outputs through the stage-2 top plates. At
+ss_cold the low output sits where the gain follows the common mode, and at
+ff_hot the high output compresses. The sources' reset level moves the common
+mode by about 0.2 V per volt. From attempts 7 and 8, ss_cold needs the
+sources near 0.96 V and ff_hot below about 0.67 V, so no single level meets
+both. Fix: open. With the ampd and ampc drivers on a quiet supply the kick at
+ff_hot fell from 38 to 23 mV in a copy of the deck; a wider output window
+(row gain) would remove the sensitivity.
 
 **Bench traps (bench_ctrl, ra_block).** bench_ctrl held ra_rst, tp1, tp2 and
 samp2 high from the operating point, so their boosters never saw an edge and
