@@ -37,7 +37,7 @@ Xctl vddd sample1 tp1 d13 d12 d11 d10 shift ra_rst ra_amp samp2 tp2
 Xcore vinp vinn vrefp vrefn sample1 tp1 d13 d12 d11 d10 shift ra_rst ra_amp samp2 tp2
 + d24 d23 d22 d21 d20 clk_c1 clk_c2 cmp1 rdy1 cmp2 rdy2 rst_n vcm vr vdda 0 kaudra_core
 
-.tran 50p 1.79u
+.tran 200p 1.79u
 .save v(xcore.op) v(xcore.on) v(vr) v(xcore.xp) v(xcore.xn)
 + v(xcore.xra.rtop) v(xcore.xra.rbot) v(xcore.xra.sp) v(xcore.xra.sn)
 .control
