@@ -82,3 +82,17 @@ whose difference is integrated over the 12.5 ns window (the tails run near
 weak inversion, so their current matches poorly). A redesign with current
 sources of lower gm/Id and larger area must keep the output window, which
 row gain already finds too narrow.
+
+## Row overrange (+-1.3 V code 255 and 0, and the next conversion is right)
+
+The cause is in *KAUDRA design failures* (over-range at ss_cold). The short
+copies are ngspice runs of the adc_dc deck at ss_cold with the stage-1 nodes
+saved and the over-range frames 1.1 us earlier (v5 three times, v8, +1.3 V,
+-1.3 V, v5 twice). The unchanged design codes them 255, 0, 126 there
+(build/hC/or/or2.sp), since vbl has not yet drooped to its final 0.50 V.
+
+| # | what | run | codes at ss_cold (+1.3 V, -1.3 V, code-127 point) | outcome |
+|---|---|---|---|---|
+| 0 | Design as merged from main | `signoff sim signoff/kaudra.toml adc_dc --corner ss_cold --out build/hC/dc_ss`, 2026-12-23 | 255, 2, 123 (overrange_errors 2) | the baseline |
+| 1 | Stage-1 top-plate switches XMtp and XMtn 6 um instead of 2 um | short copy, build/hC/v1 | 255, 0, 127; top plates within 0.1 mV of VCT at the sampling instant | not adopted: the wider gates load vbl further (booster gate 2.016 V after 0.9 us against 2.068 V unchanged), so the whole bench, whose vbl settles lower, would leave the 6 um switch near 5 kOhm again (an estimate from operating points at a 2.0 V gate; not run) |
+| 2 | The top-plate booster Xbscm lifts from VCT instead of vbl (design/kaudra_core.spice) | short copy, build/hC/v2; then `signoff sim signoff/kaudra.toml adc_dc --corner ss_cold` (build/hC/a1_ss), `--corner tt` (build/hC/a1_tt), `--corner ff_hot` (build/hC/a1_ff), 2026-12-23 | 255, 0, 127 at ss_cold, tt and ff_hot (overrange_errors 0); max_error_lsb 0 / 0 / 1, wakeup_ns 158.0 at each, level_error_mv 0.047 / 0.009 / 0.034 | adopted: the booster gate stands at 2.59 V (0.52 kOhm at ss_cold); VCT moves by up to 13.7 mV over the conversions at ss_cold (5.5 before); samp_delay_sens 58.4 / 30.7 / 16.3 ps at ss_cold / tt / ff_hot (49.8 / 31.6 / 20.8 before; `signoff sim signoff/kaudra.toml samp_delay`, build/hC/a1_sd) |

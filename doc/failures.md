@@ -310,15 +310,39 @@ is charged at the operating point and through the reset. With the fix,
 adc_dc at ss_cold reads 2 LSB and 158 ns on the extraction (run of
 2026-12-23 on the work branch hC, before the bias change of attempt 17).
 
-**Over-range at ss_cold (open).** Symptom: -1.3 V coded 7 (schematic) or 22
-(extraction) instead of 0, and the code-127 point after it was off by 6 to
-12 LSB (adc_dc, ss_cold). With waveforms saved, the residue is already wrong
-when amplification starts (xp - xn is +0.03 V where about +0.14 V is due), and
-during that conversion xn rises to 1.94 V with VDDA at 1.62 V, so the top
-plate's junctions conduct and charge is lost. The top plates' common mode
-stays high into the next conversion, whose gain falls to 5.8. It happens with
-either amplifier netlist and with the reservoir charged. Cause in stage 1 not
-traced further.
+**Over-range at ss_cold: stage-1 top plates not reset during tracking.**
+Symptom: -1.3 V coded 7 (schematic) or 22 (extraction) instead of 0, and the
+code-127 point after it was off by 6 to 12 LSB (adc_dc, ss_cold); the run in
+build/hC/dc_ss coded 2 and 123. The residue was already short when
+amplification started. Cause, from the top plates, bottom plates and boosted
+gates saved in a copy of the bench (build/hC/or/full.sp): when tracking
+starts, the bottom plates leave their reference levels for the new input
+within about 1 ns, long before the top-plate switches can move the matching
+charge, so the top plates follow them. After the +1.3 V frame xn jumped to 2.1
+V, about 0.85 V above VCT. This is the 1.94 V seen earlier. It happens at the
+start of tracking, and the top plates' only junctions, the n+ drains of XMtp
+and XMtn on a p-well at VSS, stay reverse biased. Each top plate returns to
+VCT through a 2 um switch whose gate came from a booster lifted from vbl. vbl
+is 0.45 VDDA (0.73 V) unloaded, but its three boosters pull it down to 0.50 V
+within about 1 us of the reset, so the gate sat at 2.06 V against a VCT of
+1.07 V, with the well on VSS. The switch is then near threshold (5.4 kOhm at a
+gate of 2.06 V and 14.8 kOhm at 2.00 V, from operating points at ss_cold). xn
+decayed with a time constant of 7 to 12 ns and still stood 106 mV above VCT
+when tracking ended, so the -1.3 V residue was about 0.09 V short, and the
+next frame's xp was sampled 31 mV high. A shorter copy that reaches the over-
+range 1.1 us earlier, while vbl is still higher, coded both frames within 1
+LSB. Fix: the top-plate booster Xbscm lifts from VCT, as switch_ron already
+assumed, so the gate stands a full boost above the passed level (2.59 V, 0.52
+kOhm) and the top plates end tracking within 0.1 mV of VCT. The booster's
+charge now comes from the VCT buffer, whose level moves by up to 14 mV over
+the conversions at ss_cold (vcm_span_mv 13.7 against 5.5).
+
+**VR switches' boosters on a drooped vbl (open).** The amplifier's reset
+switches and the stage-2 top-plate switches pass VR (0.99 V at ss_cold) from
+boosters lifted from vbl, which sits at 0.50 to 0.57 V in operation at ss_cold
+instead of 0.73 V, so their gates stand only about 1.1 V above VR. No failure
+has been traced to them yet. Fix: open (a stiffer vbl costs static current in
+its divider).
 
 **samp_delay read the first frame after the reset.** Symptom: the sampling
 instant's supply sensitivity read 116 ps at tt and 100000 ps at ss_cold once
