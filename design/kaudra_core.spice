@@ -6,17 +6,15 @@
 * and stage 2 codes D2 = r / 9.375 mV + 8 for a residue r.
 
 * levels and their buffers
-* the boosters of the switches that pass VR lift from vbl, so their charge
-* stays off the buffered VR
+* the boosters of the switches that pass VCM and VR lift from vbl, so their
+* charge stays off the buffered levels
 Xvcm vdda vbl vss kaudra_vcm
 Xref vrref vctref rst_n vr vcm vdda vss kaudra_refbuf
 
 * stage 1
 Xbs1p vinp bst1p sampd1 vdda vss kaudra_bootstrap
 Xbs1n vinn bst1n sampd1 vdda vss kaudra_bootstrap
-* The top-plate booster lifts from VCT itself. From vbl, which sits below VCT
-* and droops under its boosters, the switch was barely on at ss_cold.
-Xbscm vcm bstcm tp1 vdda vss kaudra_bootstrap
+Xbscm vbl bstcm tp1 vdda vss kaudra_bootstrap
 Xdac1 xp xn vinp vinn bst1p bst1n vrefp vrefn vcm bstcm sample1 tp1 d13 d12 d11 d10 shift
 + sampd1 vdda vss kaudra_cdac4
 Xcmp1 xn xp clk_c1 cmp1 cmp1b rdy1 vdda vss kaudra_comparator

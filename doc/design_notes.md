@@ -48,7 +48,7 @@ T = 1.2 V * sum(+-C_k)/16.
 | inp, inn | the input behind the source's 50 ohm |
 | bstp, bstn | boosted gates of the input switches (booster in = VINP/VINN, clk = sampd) |
 | vrefp, vrefn | references, 1.5 V and 0.3 V behind 100 ohm each |
-| vcm, bstcm | top-plate level (VCT) and its boosted gate (booster in = VCT, clk = tp) |
+| vcm, bstcm | top-plate level and its boosted gate (booster clk = tp) |
 | samp, tp | tracking, from the logic |
 | d3..d0, shift | trial and result bits, half-LSB shift |
 | sampd | output: samp delayed (about 0.65 ns at ss_cold), which clocks the input boosters so that the bottom plates open a fixed delay after the top plates |
@@ -57,10 +57,7 @@ The input switches have widths in proportion to their groups (4, 2, 1,
 0.5, 0.5 um, 8 um a side), so every group has the same time constant (about
 65 ps at tt) and the groups track a fast input alike. The top-plate switch
 is 2 um (430 to 480 ohm at tt) for little channel charge at the sampling
-instant. Its booster lifts from VCT, so the gate stands a full boost above the
-passed level. Lifted from vbl, the switch was near threshold at ss_cold and
-the top plates did not return to VCT within tracking after an over-range
-frame. The reference switches are a PMOS to VREFP (gate at 0 V, so Vsg is
+instant. The reference switches are a PMOS to VREFP (gate at 0 V, so Vsg is
 1.5 V even at ss_cold) and an NMOS to VREFN, with a group time constant of
 at most about 0.3 ns at ss_cold, so a trial settles well within 4.75 ns with
 the 100 ohm reference impedance. No transmission gate is needed there,
