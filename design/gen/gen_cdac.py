@@ -1,9 +1,9 @@
 """Writes design/kaudra_cdac4.spice and design/kaudra_cdac5.spice (run from anywhere)."""
 import os
 # writes design/kaudra_cdac4.spice and design/kaudra_cdac5.spice
-def fet(name, d, g, s, b, typ, w, l=0.15):
+def fet(name, d, g, s, b, typ, w, l=0.15, flavour=""):
     a = round(w * 0.29, 4); p = round(2 * (w + 0.29), 4)
-    return "%s %s %s %s %s sky130_fd_pr__%s_01v8 w=%g l=%g\n+ ad=%g as=%g pd=%g ps=%g\n" % (name, d, g, s, b, typ, w, l, a, a, p, p)
+    return "%s %s %s %s %s sky130_fd_pr__%s_01v8%s w=%g l=%g\n+ ad=%g as=%g pd=%g ps=%g\n" % (name, d, g, s, b, typ, flavour, w, l, a, a, p, p)
 def inv(name, o, i, wn=0.42, l=0.15, wp=None):
     wp = wp or 2 * wn
     return fet("XM%sp" % name, o, i, "vdda", "vdda", "pfet", wp, l) + fet("XM%sn" % name, o, i, "vss", "vss", "nfet", wn, l)
@@ -113,9 +113,11 @@ def cdac4():
               ('0', 1, 0.5, 0.5, 0.42), ('x', 1, 0.5, 0.5, 0.42)]
     s += array(P, groups, 4, ('xp', 'inp'), ('xn', 'inn'), ('shift', 'vdda'))
     s += """* top plates to vcm, wells on vss (a switched well ran away)
+* Low-threshold devices: the gate is lifted from vbl, about 1 V above VCM at
+* ss_cold, where a standard device is near threshold.
 """
-    s += fet("XMtp", "xp", "bstcm", "vcm", "vss", "nfet", 2.0)
-    s += fet("XMtn", "xn", "bstcm", "vcm", "vss", "nfet", 2.0)
+    s += fet("XMtp", "xp", "bstcm", "vcm", "vss", "nfet", 2.0, flavour="_lvt")
+    s += fet("XMtn", "xn", "bstcm", "vcm", "vss", "nfet", 2.0, flavour="_lvt")
     s += ".ends %s\n" % P
     return s
 
