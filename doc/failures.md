@@ -166,8 +166,9 @@ that well and the stage-1 top plates climbing to 10 V during tracking
 the operating point although its pull-down was on, and the floating top
 plates, whose junctions sit in that well, followed it; a model that lets a
 well reached only through a switch float up is suspected, not shown. Fix
-(a workaround): those wells stay on VSS; the stage-1 top-plate switch keeps
-21.9% (pending), the stage-2 one 19.4%. A second try gave the stage-1
+(a workaround): those wells stay on VSS; the stage-2 top-plate switch keeps
+19.4%, and the stage-1 one, a low-threshold device since the over-range fix,
+reads 9.7% (switch_ron, ss_cold). A second try gave the stage-1
 top-plate switches a well of their own with a drive from their own clock tp;
 the switch was flat (1.4% at ss_cold), but adc_dc at tt stopped at 131 ns
 with "timestep too small", and at its operating point the well again sat at
@@ -322,27 +323,36 @@ charge, so the top plates follow them. After the +1.3 V frame xn jumped to 2.1
 V, about 0.85 V above VCT. This is the 1.94 V seen earlier. It happens at the
 start of tracking, and the top plates' only junctions, the n+ drains of XMtp
 and XMtn on a p-well at VSS, stay reverse biased. Each top plate returns to
-VCT through a 2 um switch whose gate came from a booster lifted from vbl. vbl
+VCT through a 2 um switch whose gate comes from a booster lifted from vbl. vbl
 is 0.45 VDDA (0.73 V) unloaded, but its three boosters pull it down to 0.50 V
 within about 1 us of the reset, so the gate sat at 2.06 V against a VCT of
 1.07 V, with the well on VSS. The switch is then near threshold (5.4 kOhm at a
 gate of 2.06 V and 14.8 kOhm at 2.00 V, from operating points at ss_cold). xn
 decayed with a time constant of 7 to 12 ns and still stood 106 mV above VCT
 when tracking ended, so the -1.3 V residue was about 0.09 V short, and the
-next frame's xp was sampled 31 mV high. A shorter copy that reaches the over-
-range 1.1 us earlier, while vbl is still higher, coded both frames within 1
-LSB. Fix: the top-plate booster Xbscm lifts from VCT, as switch_ron already
-assumed, so the gate stands a full boost above the passed level (2.59 V, 0.52
-kOhm) and the top plates end tracking within 0.1 mV of VCT. The booster's
-charge now comes from the VCT buffer, whose level moves by up to 14 mV over
-the conversions at ss_cold (vcm_span_mv 13.7 against 5.5).
+next frame's xp was sampled 31 mV high. A shorter copy that reaches the
+over-range 1.1 us earlier, while vbl is still higher, coded both frames within
+1 LSB. Fix: XMtp and XMtn are nfet_01v8_lvt devices of the same size (1.6 kOhm
+at a gate of 2.06 V, 2.6 kOhm at 2.00 V), which leaves the levels and their
+loads as they were. switch_ron did not show the weakness, because it lifts the
+top-plate booster from the passed level rather than from vbl.
+
+**Top-plate booster on VCT made VCT drift (attempt, not adopted).** Lifting
+the top-plate booster from VCT instead of vbl gave the switch its full boost
+(gate 2.59 V, 0.52 kOhm at ss_cold) and met the over-range row at the three
+corners, but the booster's charge then comes from the VCT buffer. VCT moved by
+13.7 mV over the conversions at ss_cold (5.5 mV before), and since it settles
+over microseconds after the reset, the residue swept down read a higher gain
+than the one swept up: gain_order 1.29% at tt (ra_order, build/hC/a1_order),
+where 1% is allowed. Fix: reverted; the low-threshold switch above needs no
+change to the levels.
 
 **VR switches' boosters on a drooped vbl (open).** The amplifier's reset
 switches and the stage-2 top-plate switches pass VR (0.99 V at ss_cold) from
-boosters lifted from vbl, which sits at 0.50 to 0.57 V in operation at ss_cold
+boosters lifted from vbl, which sits at about 0.50 V in operation at ss_cold
 instead of 0.73 V, so their gates stand only about 1.1 V above VR. No failure
 has been traced to them yet. Fix: open (a stiffer vbl costs static current in
-its divider).
+its divider, and a higher vbl changes every row that holds those switches).
 
 **samp_delay read the first frame after the reset.** Symptom: the sampling
 instant's supply sensitivity read 116 ps at tt and 100000 ps at ss_cold once
