@@ -53,20 +53,21 @@ T = 1.2 V * sum(+-C_k)/16.
 | d3..d0, shift | trial and result bits, half-LSB shift |
 | sampd | output: samp delayed (about 0.65 ns at ss_cold), which clocks the input boosters so that the bottom plates open a fixed delay after the top plates |
 
-The input switches have widths in proportion to their groups (4, 2, 1,
-0.5, 0.5 um, 8 um a side), so every group has the same time constant (about
-65 ps at tt) and the groups track a fast input alike. The top-plate switch
-is 2 um (430 to 480 ohm at tt) for little channel charge at the sampling
-instant. It is a low-threshold device (nfet_01v8_lvt). Its booster lifts from
-vbl, which sits below VCT and droops under its boosters, so at ss_cold the
-gate stands only about 1 V above VCT. A standard device is near threshold
-there (5.4 kOhm against 1.6 kOhm), and the top plates did not return to VCT
-within tracking after an over-range frame. The reference switches are a PMOS to VREFP (gate at 0 V, so Vsg is
-1.5 V even at ss_cold) and an NMOS to VREFN, with a group time constant of
-at most about 0.3 ns at ss_cold, so a trial settles well within 4.75 ns with
-the 100 ohm reference impedance. No transmission gate is needed there,
-because a PMOS alone passes 1.5 V and an NMOS alone 0.3 V. The references
-join only after the boosted switches have opened (refen).
+The input switches have widths in proportion to their groups (4, 2, 1, 0.5,
+0.5 um, 8 um a side), so every group has the same time constant (about 65 ps
+at tt) and the groups track a fast input alike. The top-plate switch is 2 um
+(about 420 ohm at tt with a full boost) for little channel charge at the
+sampling instant. It is a low-threshold device (nfet_01v8_lvt). Its booster
+lifts from vbl, which sits below VCT and droops under its boosters, so at
+ss_cold the gate stands only about 1 V above VCT. A standard device is near
+threshold there (5.4 kOhm against 1.6 kOhm), and the top plates did not
+return to VCT within tracking after an over-range frame. The reference
+switches are a PMOS to VREFP (gate at 0 V, so Vsg is 1.5 V even at ss_cold)
+and an NMOS to VREFN, with a group time constant of at most about 0.3 ns at
+ss_cold, so a trial settles well within 4.75 ns with the 100 ohm reference
+impedance. No transmission gate is needed there, because a PMOS alone passes
+1.5 V and an NMOS alone 0.3 V. The references join only after the boosted
+switches have opened (refen).
 
 The input switches of each side sit in one isolated p-well (deep n-well),
 tied through a small switch to the passed level while they are on and to
