@@ -97,4 +97,4 @@ saved and the over-range frames 1.1 us earlier (v5 three times, v8, +1.3 V,
 | 0 | Design as merged from main | `signoff sim signoff/kaudra.toml adc_dc --corner ss_cold --out build/hC/dc_ss`, 2026-12-23 | 255, 2, 123 (overrange_errors 2) | the baseline |
 | 1 | Stage-1 top-plate switches XMtp and XMtn 6 um instead of 2 um | short copy, build/hC/v1 | 255, 0, 127; top plates within 0.1 mV of VCT at the sampling instant | not adopted: the wider gates load vbl further (booster gate 2.016 V after 0.9 us against 2.068 V unchanged), so the whole bench, whose vbl settles lower, would leave the 6 um switch near 5 kOhm again (an estimate from operating points at a 2.0 V gate; not run) |
 | 2 | The top-plate booster Xbscm lifts from VCT instead of vbl (design/kaudra_core.spice) | short copy, build/hC/v2; then `signoff sim signoff/kaudra.toml adc_dc --corner ss_cold` (build/hC/a1_ss), `--corner tt` (build/hC/a1_tt), `--corner ff_hot` (build/hC/a1_ff), `... ra_order --corner tt` (build/hC/a1_order), 2026-12-23 | 255, 0, 127 at ss_cold, tt and ff_hot (overrange_errors 0); max_error_lsb 0 / 0 / 1, wakeup_ns 158.0 at each | reverted: VCT now carries the booster's charge and moved by 13.7 mV over the conversions at ss_cold (5.5 before), so the residue swept down read a higher gain than the one swept up: gain_order 1.29% at tt (6.487 up, 6.570 down), where 1% is allowed |
-| 3 | XMtp and XMtn as nfet_01v8_lvt devices of the same size, booster on vbl as before (design/gen/gen_cdac.py) | copy of the whole bench with the stage-1 nodes saved, build/hC/v3; `signoff sim signoff/kaudra.toml adc_dc --corner ss_cold` (build/hC/a3_ss), `--corner tt` (build/hC/a3_tt), `--corner ff_hot` (build/hC/a3_ff), `... ra_order --corner tt` (build/hC/a3_order), `... samp_delay --corner ss_cold,tt,ff_hot` (build/hC/a3_sd), 2026-12-24 | 255, 0, 127 at ss_cold, tt and ff_hot (overrange_errors 0); max_error_lsb 0 / 1 / 1 at ss_cold / tt / ff_hot, wakeup_ns 158.0 at each, level_error_mv 0.050 / 0.008 / 0.035 | adopted: in the whole-bench copy xn starts the -1.3 V frame's tracking 0.40 V above VCT and ends it within 0.1 mV; the residue before amplification is 0.192 V (0.102 V before). gain_order 0.9997% at tt (6.427 up, 6.491 down), against 0.9968% for the design as merged (the same bench on an export of eb14b94, build/hC/base); samp_delay_sens 50.3 / 31.8 / 20.9 ps. With the schematic amplifier (`--schematic`, build/hC/a3_ss_sch) ss_cold codes 255, 0, 126 (the code-127 DC frames read 127, and 1 LSB is allowed after the over-range; max_error_lsb 1). At the crossing corner ss_cold_low (`signoff sim crossings/kaudra_crossings.toml adc_dc --corner ss_cold_low`, build/hC/a3_xss) -1.3 V codes 0 and the code-127 point 125, as its two DC frames do there (max_error_lsb 3), so that overrange count of 1 is the corner's DC error |
+| 3 | XMtp and XMtn as nfet_01v8_lvt devices of the same size, booster on vbl as before (design/gen/gen_cdac.py) | copy of the whole bench with the stage-1 nodes saved, build/hC/v3; `signoff sim signoff/kaudra.toml adc_dc --corner ss_cold` (build/hC/a3_ss), `--corner tt` (build/hC/a3_tt), `--corner ff_hot` (build/hC/a3_ff), `... ra_order --corner tt` (build/hC/a3_order), `... samp_delay --corner ss_cold,tt,ff_hot` (build/hC/a3_sd), 2026-12-24 | 255, 0, 127 at ss_cold, tt and ff_hot (overrange_errors 0); max_error_lsb 0 / 1 / 1 at ss_cold / tt / ff_hot, wakeup_ns 158.0 at each, level_error_mv 0.050 / 0.008 / 0.035 | adopted: in the whole-bench copy xn starts the -1.3 V frame's tracking 0.40 V above VCT and ends it within 0.1 mV; the residue before amplification is 0.192 V (0.102 V before). gain_order 0.9997% at tt (6.427 up, 6.491 down), against 0.9968% for the design as merged (the same bench on an export of eb14b94, build/hC/base); samp_delay_sens 50.3 / 31.8 / 20.9 ps. With the schematic amplifier (`--schematic`, build/hC/a3_ss_sch) ss_cold codes 255, 0, 126 (its code-127 DC frames read 126 too; max_error_lsb 1). At the crossing corner ss_cold_low (`signoff sim crossings/kaudra_crossings.toml adc_dc --corner ss_cold_low`, build/hC/a3_xss) -1.3 V codes 0 and the code-127 point 125, as its two DC frames do there (max_error_lsb 3), so that overrange count of 1 is the corner's DC error |
