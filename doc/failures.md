@@ -320,22 +320,23 @@ gates saved in a copy of the bench (build/hC/or/full.sp): when tracking
 starts, the bottom plates leave their reference levels for the new input
 within about 1 ns, long before the top-plate switches can move the matching
 charge, so the top plates follow them. After the +1.3 V frame xn jumped to 2.1
-V, about 0.85 V above VCT. This is the 1.94 V seen earlier. It happens at the
-start of tracking, and the top plates' only junctions, the n+ drains of XMtp
-and XMtn on a p-well at VSS, stay reverse biased. Each top plate returns to
-VCT through a 2 um switch whose gate comes from a booster lifted from vbl. vbl
-is 0.45 VDDA (0.73 V) unloaded, but its three boosters pull it down to 0.50 V
-within about 1 us of the reset, so the gate sat at 2.06 V against a VCT of
-1.07 V, with the well on VSS. The switch is then near threshold (5.4 kOhm at a
-gate of 2.06 V and 14.8 kOhm at 2.00 V, from operating points at ss_cold). xn
-decayed with a time constant of 7 to 12 ns and still stood 106 mV above VCT
-when tracking ended, so the -1.3 V residue was about 0.09 V short, and the
-next frame's xp was sampled 31 mV high. A shorter copy that reaches the
-over-range 1.1 us earlier, while vbl is still higher, coded both frames within
-1 LSB. Fix: XMtp and XMtn are nfet_01v8_lvt devices of the same size (1.6 kOhm
-at a gate of 2.06 V, 2.6 kOhm at 2.00 V), which leaves the levels and their
-loads as they were. switch_ron did not show the weakness, because it lifts the
-top-plate booster from the passed level rather than from vbl.
+V and was still 0.85 V above VCT when the -1.3 V frame began. The top plate
+rises above VDDA at the start of tracking, not during the conversion, and the
+top plates' only junctions, the n+ drains of XMtp and XMtn on a p-well at VSS,
+stay reverse biased. Each top plate returns to VCT through a 2 um switch whose
+gate comes from a booster lifted from vbl. vbl is 0.45 VDDA (0.73 V) unloaded,
+but its three boosters pull it down to 0.50 V within about 1 us of the reset,
+so the gate sat at 2.06 V against a VCT of 1.07 V, with the well on VSS. The
+switch is then near threshold (5.4 kOhm at a gate of 2.06 V and 14.8 kOhm at
+2.00 V, from operating points at ss_cold). xn decayed with a time constant of
+7 to 12 ns and still stood 106 mV above VCT when tracking ended, so the -1.3 V
+residue was about 0.09 V short, and the next frame's xp was sampled 31 mV
+high. A shorter copy that reaches the over-range 1.1 us earlier, while vbl is
+still higher, coded both frames within 1 LSB. Fix: XMtp and XMtn are
+nfet_01v8_lvt devices of the same size (1.6 kOhm at a gate of 2.06 V, 2.6 kOhm
+at 2.00 V), which leaves the levels and their loads as they were. switch_ron
+did not show the weakness, because it lifts the top-plate booster from the
+passed level rather than from vbl.
 
 **Top-plate booster on VCT made VCT drift (attempt, not adopted).** Lifting
 the top-plate booster from VCT instead of vbl gave the switch its full boost
