@@ -111,6 +111,7 @@ from VR and needs no sink, but its common mode is too high at tt and ff_hot.
 | 2 | Every group of boosted switches in a switched p-well (tied to the passed level while on, to VSS while off) | `signoff sim signoff/kaudra.toml switch_ron --corner ss_cold`, 2026-12-23 | 1.4 / 1.4 / 1.3 / 1.3 % | not adopted as a whole: the top-plate switches' well ran away to 10 V in adc_dc (tt) |
 | 3 | Switched wells on the input and bus switches only | same bench | 1.4 / 21.9 / 1.3 / 19.4 % | adopted; flat_s1cm still missed |
 | 4 | The stage-1 top-plate switches in their own switched p-well, released by a drive of their own clock tp (offt, one gate after tp rises, ~0.6 ns after it falls) rather than the input switches' sampd | `signoff sim signoff/kaudra.toml switch_ron --corner ss_cold` and `... adc_dc --corner tt` on a copy of the generator, 2026-12-23 | 1.4 / 1.4 / 1.3 / 19.4 % | not adopted: adc_dc at tt stopped with "timestep too small" at 131 ns; at its operating point the well sat at 1.95 V with its pull-down on, the symptom of attempt 2 |
+| 5 | The stage-1 top-plate switches as nfet_01v8_lvt devices of the same size, wells on VSS (row overrange, attempt 3) | `signoff sim signoff/kaudra.toml switch_ron --corner ss_cold,tt,ff_hot` (build/hC/a3_ron), 2026-12-24 | 1.4 / 9.7 / 1.3 / 19.4 % (s1cm 5.8% at tt, 4.5% at ff_hot) | met: with the lower threshold, the body effect's share of the overdrive is smaller |
 
 ## Row offset (sigma at most 3 mV over 30 seeded samples)
 
@@ -133,3 +134,18 @@ whose difference is integrated over the 12.5 ns window (the tails run near
 weak inversion, so their current matches poorly). A redesign with current
 sources of lower gm/Id and larger area must keep the output window, which
 row gain already finds too narrow.
+
+## Row overrange (+-1.3 V code 255 and 0, and the next conversion is right)
+
+The cause is in *KAUDRA design failures* (over-range at ss_cold). The short
+copies are ngspice runs of the adc_dc deck at ss_cold with the stage-1 nodes
+saved and the over-range frames 1.1 us earlier (v5 three times, v8, +1.3 V,
+-1.3 V, v5 twice). The unchanged design codes them 255, 0, 126 there
+(build/hC/or/or2.sp), since vbl has not yet drooped to its final 0.50 V.
+
+| # | what | run | codes at ss_cold (+1.3 V, -1.3 V, code-127 point) | outcome |
+|---|---|---|---|---|
+| 0 | Design as merged from main | `signoff sim signoff/kaudra.toml adc_dc --corner ss_cold --out build/hC/dc_ss`, 2026-12-23 | 255, 2, 123 (overrange_errors 2) | the baseline |
+| 1 | Stage-1 top-plate switches XMtp and XMtn 6 um instead of 2 um | short copy, build/hC/v1 | 255, 0, 127; top plates within 0.1 mV of VCT at the sampling instant | not adopted: the wider gates load vbl further (booster gate 2.016 V after 0.9 us against 2.068 V unchanged), so the whole bench, whose vbl settles lower, would leave the 6 um switch near 5 kOhm again (an estimate from operating points at a 2.0 V gate; not run) |
+| 2 | The top-plate booster Xbscm lifts from VCT instead of vbl (design/kaudra_core.spice) | short copy, build/hC/v2; then `signoff sim signoff/kaudra.toml adc_dc --corner ss_cold` (build/hC/a1_ss), `--corner tt` (build/hC/a1_tt), `--corner ff_hot` (build/hC/a1_ff), `... ra_order --corner tt` (build/hC/a1_order), 2026-12-23 | 255, 0, 127 at ss_cold, tt and ff_hot (overrange_errors 0); max_error_lsb 0 / 0 / 1, wakeup_ns 158.0 at each | reverted: VCT now carries the booster's charge and moved by 13.7 mV over the conversions at ss_cold (5.5 before), so the residue swept down read a higher gain than the one swept up: gain_order 1.29% at tt (6.487 up, 6.570 down), where 1% is allowed |
+| 3 | XMtp and XMtn as nfet_01v8_lvt devices of the same size, booster on vbl as before (design/gen/gen_cdac.py) | copy of the whole bench with the stage-1 nodes saved, build/hC/v3; `signoff sim signoff/kaudra.toml adc_dc --corner ss_cold` (build/hC/a3_ss), `--corner tt` (build/hC/a3_tt), `--corner ff_hot` (build/hC/a3_ff), `... ra_order --corner tt` (build/hC/a3_order), `... samp_delay --corner ss_cold,tt,ff_hot` (build/hC/a3_sd), 2026-12-24 | 255, 0, 127 at ss_cold, tt and ff_hot (overrange_errors 0); max_error_lsb 0 / 1 / 1 at ss_cold / tt / ff_hot, wakeup_ns 158.0 at each, level_error_mv 0.050 / 0.008 / 0.035 | adopted: in the whole-bench copy xn starts the -1.3 V frame's tracking 0.40 V above VCT and ends it within 0.1 mV; the residue before amplification is 0.192 V (0.102 V before). gain_order 0.9997% at tt (6.427 up, 6.491 down), against 0.9968% for the design as merged (the same bench on an export of eb14b94, build/hC/base); samp_delay_sens 50.3 / 31.8 / 20.9 ps. With the schematic amplifier (`--schematic`, build/hC/a3_ss_sch) ss_cold codes 255, 0, 126 (its code-127 DC frames read 126 too; max_error_lsb 1). At the crossing corner ss_cold_low (`signoff sim crossings/kaudra_crossings.toml adc_dc --corner ss_cold_low`, build/hC/a3_xss) -1.3 V codes 0 and the code-127 point 125, as its two DC frames do there (max_error_lsb 3), so that overrange count of 1 is the corner's DC error |
