@@ -67,8 +67,8 @@ XC1n13 xn bn1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XC1n14 xn bn1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XC1n15 xn bn1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 Xbs1 vbl bst1 tp1 vdda 0 kaudra_bootstrap
-XMtp xp bst1 vct 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMtn xn bst1 vct 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtp xp bst1 vct 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtn xn bst1 vct 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * comparator 1 on the top plates, idle
 Xcmp1 xn xp 0 c1p c1n c1r vdda 0 kaudra_comparator

@@ -125,9 +125,10 @@ from VR and needs no sink, but its common mode is too high at tt and ff_hot.
 | 6 | Same cell; the block deck now holds the reference buffers, comparator 1 and the stage-2 reference switches (attempt 16 of row gain), so the buffers' mismatch moves VR and VCT too | same command, 2026-12-23 | 3.45 mV | missed |
 | 7 | Same amplifier; the block deck shortened to four frames at a 200 ps step (gain from the +-75 mV frames), then the bias generator's core moved from 0.5 um to 2 um devices, which cut the bias current's spread from 68% to 13% sigma | `signoff sim signoff/kaudra.toml ra_offset --corner tt` (30 samples), run folders build/s/rbmc (shortened deck, old bias) and build/s/rb7mc (new bias), 2026-12-23 | 3.43 mV, then 2.99 mV (gain over the samples 2.8 to 7.9, then 5.7 to 8.2) | met by 0.01 mV at tt |
 | 8 | Same design with the VCM buffer's narrower input pair (row buf_precharge, attempt 2) | `signoff sim signoff/kaudra.toml ra_offset --corner tt` and `signoff sim signoff/kaudra_resamp.toml ra_block` (30 samples), run folders build/s/rb8mc and build/s/rbr8, 2026-12-24 | 2.88 mV in both configurations (block gain over the samples 5.8 to 8.2, 6.0% sigma over mean) | met |
+| 9 | The block deck's stage-1 top-plate switches made low-threshold devices, as in the core (row overrange, attempt 3); their mismatch parameters differ, so every sample is a new draw | `signoff sim signoff/kaudra_resamp.toml ra_block` (30 samples), run folder build/s/rbr10, 2026-12-24 | 2.44 mV (block gain 7.69 / 7.62 / 7.66 at tt / ss_cold / ff_hot, 6.0% sigma over mean under mismatch) | met |
 
-Analysis: two draws of 30 samples, 2.77 and 3.49 mV, put the sigma near 3 mV,
-at the limit. A seeded run of 20 pairs of single 8/0.5 um fingers gave a
+Analysis: draws of 30 samples have ranged from 2.44 to 3.49 mV, so the sigma
+lies near 3 mV and a new draw can still miss. A seeded run of 20 pairs of single 8/0.5 um fingers gave a
 gate-voltage difference of 3.6 mV sigma, so the pair of four fingers a side
 alone gives about 1.8 mV; the rest is the mismatch of the tail and load current sources,
 whose difference is integrated over the 12.5 ns window (the tails run near
