@@ -39,26 +39,31 @@ params = {vddd = 1.62, vrefp = 1.5, vrefn = 0.3, vcm_in = 0.9, rref = 100, rsig 
 
 ## Commands
 
-The runs were made from the project root at commit 31ccb66, after
-`make build` (the logic for the co-simulating benches) and `make layout`
-(`build/layout/kaudra_resamp.gds`). Every bench that holds the residue
-amplifier (ra_offset, samp_delay, adc_dc) therefore simulates it from its
-extraction, and every other block from its schematic. adc_dc ran on two
-cores, and the other benches ran beside it on one core, one after another.
+The runs of bias, bias_startup, refbuf_stab and cmp_decide were made from
+the project root at commit 31ccb66. Commit 9fe5791 then made the stage-1
+top-plate switches low-threshold devices (over-range fix), and 4d7c540 did
+the same in the block deck, so the benches that hold those switches or the
+block deck (adc_dc, switch_ron, samp_delay, ra_offset) were run again at
+4d7c540. The blocks of the other four benches did not change between the two
+commits. Both sets ran after `make build` (the logic for the co-simulating
+benches) and `make layout` (`build/layout/kaudra_resamp.gds`). Every bench
+that holds the residue amplifier (ra_offset, samp_delay, adc_dc) therefore
+simulates it from its extraction, and every other block from its schematic.
 Note that the benches with XSPICE logic need ngspice's own start-up file, so
 `SPICE_SCRIPTS` must not point elsewhere. The bias bench also runs the 30
 mismatch samples of row bias_spread at each crossing.
 
 ```sh
 make build layout
-signoff sim crossings/kaudra_crossings.toml adc_dc --corner ss_cold_low,ff_hot_low -j 2 --out build/hB/xm_adc_dc
-signoff sim crossings/kaudra_crossings.toml ra_offset --corner ss_cold_low,ff_hot_low --samples 0 -j 1 --out build/hB/xm_ra_offset
 signoff sim crossings/kaudra_crossings.toml bias --corner ss_cold_low,ff_hot_low -j 1 --out build/hB/xm_bias
 signoff sim crossings/kaudra_crossings.toml bias_startup --corner ss_cold_low,ff_hot_low -j 1 --out build/hB/xm_bias_startup
 signoff sim crossings/kaudra_crossings.toml refbuf_stab --corner ss_cold_low,ff_hot_low -j 1 --out build/hB/xm_refbuf_stab
 signoff sim crossings/kaudra_crossings.toml cmp_decide --corner ss_cold_low,ff_hot_low -j 1 --out build/hB/xm_cmp_decide
-signoff sim crossings/kaudra_crossings.toml switch_ron --corner ss_cold_low,ff_hot_low -j 1 --out build/hB/xm_switch_ron
-signoff sim crossings/kaudra_crossings.toml samp_delay --corner ss_cold_low,ff_hot_low -j 1 --out build/hB/xm_samp_delay
+# at 4d7c540
+signoff sim crossings/kaudra_crossings.toml adc_dc --corner ss_cold_low,ff_hot_low -j 2 --out build/s/xdc10
+signoff sim crossings/kaudra_crossings.toml samp_delay --corner ss_cold_low,ff_hot_low -j 2 --out build/s/xsd10
+signoff sim crossings/kaudra_crossings.toml ra_offset --corner ss_cold_low,ff_hot_low --samples 0 -j 2 --out build/s/xrb10
+signoff sim crossings/kaudra_crossings.toml switch_ron --corner ss_cold_low,ff_hot_low -j 1 --out build/s/xsw9
 ```
 
 ## Results
@@ -73,8 +78,8 @@ listed here against that range.
 
 | Bench | Row | Figure | Limit | ss_cold_low | ff_hot_low | Source | Verdict |
 |---|---|---|---|---|---|---|---|
-| ra_offset | (block_gain) | gain | 7.52 to 8.48 | 6.83 | 7.13 | extracted amplifier | below the range at both, not judged |
-| ra_offset | none | offset_mv | | -1.37 | -0.93 | extracted amplifier | not judged |
+| ra_offset | (block_gain) | gain | 7.52 to 8.48 | 6.77 | 7.13 | extracted amplifier | below the range at both, not judged |
+| ra_offset | none | offset_mv | | -1.61 | -0.93 | extracted amplifier | not judged |
 | bias | bias_current | ibias_ua | 0.6 to 1.2 uA | 0.918 | 0.812 | schematic | met |
 | bias | bias_spread | sigma/mean of ibias_ua, 30 samples | at most 0.2 | 0.179 | 0.136 | schematic | met |
 | bias_startup | bias_startup | startup_ok | at least 1 | 1 | 1 | schematic | met |
@@ -84,26 +89,27 @@ listed here against that range.
 | cmp_decide | cmp_wrong | wrong_decisions | at most 0 | 0 | 0 | schematic | met |
 | cmp_decide | cmp_hold | hold_ns | at least 1 ns | 6.56 | 6.42 | schematic | met |
 | cmp_decide | cmp_noise | noise_mv | at most 1 mV | 0.282 | 0.392 | schematic | met |
-| switch_ron | flat_s1in | ron_s1in_flat_pct | at most 20 % | 1.53 | 0.404 | schematic | met |
-| switch_ron | flat_s1cm | ron_s1cm_flat_pct | at most 20 % | 21.98 | 9.32 | schematic | missed at ss_cold_low |
+| switch_ron | flat_s1in | ron_s1in_flat_pct | at most 20 % | 1.57 | 0.359 | schematic | met |
+| switch_ron | flat_s1cm | ron_s1cm_flat_pct | at most 20 % | 9.68 | 5.42 | schematic | met |
 | switch_ron | flat_s2bus | ron_s2bus_flat_pct | at most 20 % | 1.41 | 0.516 | schematic | met |
 | switch_ron | flat_s2vr | ron_s2vr_flat_pct | at most 20 % | 19.63 | 9.22 | schematic | met |
-| samp_delay | samp_delay_sens | tp_delay_sens_ps | at most 100 ps | 48.3 | 37.4 | extracted amplifier | met |
+| samp_delay | samp_delay_sens | tp_delay_sens_ps | at most 100 ps | 48.9 | 37.6 | extracted amplifier | met |
 | adc_dc | dc_typical | max_error_lsb | at most 1 LSB | 2 | 1 | extracted amplifier | missed at ss_cold_low |
 | adc_dc | dc_corners | max_error_lsb | at most 2 LSB | 2 | 1 | extracted amplifier | met |
 | adc_dc | overrange | overrange_errors | at most 0 | 0 | 0 | extracted amplifier | met |
 | adc_dc | reset_levels | level_error_mv | at most 2 mV | 0.043 | 0.043 | extracted amplifier | met |
 | adc_dc | wakeup | wakeup_ns | at most 300 ns | 158 | 158 | extracted amplifier | met |
 
-Two rows miss at a crossing, both at ss_cold_low: dc_typical and flat_s1cm.
-The amplifier's block gain is below block_gain's range at both crossings.
+One row misses at a crossing: dc_typical at ss_cold_low, a row that the
+specification judges at tt only. The amplifier's block gain is below
+block_gain's range at both crossings.
 
 ## Rows missed at a crossing
 
 **dc_typical at ss_cold_low, and the block gain.** The worst code is 2 LSB
 off (code 47 reads 45), at the end of a stage-1 interval, where a low
 interstage gain shows first. dc_corners (2 LSB) is met at its limit. The
-block gain is 6.83 at ss_cold_low. Three more ra_offset runs at ss, -40 C and
+block gain is 6.77 at ss_cold_low (6.83 at 31ccb66). Three more ra_offset runs at ss, -40 C and
 1.62 V, one from `signoff/kaudra.toml` at ss_cold and two from a scratch
 configuration like the one above, separate the two kinds of passive.
 
@@ -124,9 +130,9 @@ ff_hot_low the block gain is 7.13. With the passives low at ff, 85 C and
 already misses, is the cause. Not mended, because the cause is in the
 amplifier and its bias.
 
-**flat_s1cm at ss_cold_low.** 21.98%, as at the locked ss_cold corner
-(21.9%). It is the open failure of the stage-1 top-plate switches (body
-effect), recorded in the design failures.
+**flat_s1cm at ss_cold_low (mended).** 21.98% at 31ccb66, as at the locked
+ss_cold corner (21.9%), from the stage-1 top-plate switches' body effect.
+With the low-threshold switches of the over-range fix it reads 9.68%.
 
 ## Mended
 
