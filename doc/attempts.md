@@ -103,6 +103,11 @@ fourfold cut in current): with 0.5/8 um the copies of the run decks read
 0.59 LSB at ss_cold and 0.26 at ff_hot. Attempt 7 draws no static current
 from VR and needs no sink, but its common mode is too high at tt and ff_hot.
 
+With the bias core of attempt 18 of row gain (no change to the amplifier) the
+row reads 0.77 LSB at tt, 0.22 at ss_cold and 0.71 at ff_hot (`signoff sim
+signoff/kaudra.toml ra_supply --corner tt,ss_cold,ff_hot`, run folder
+build/s/rs8, 2026-12-24), against 0.65, 0.45 and 0.61 before it.
+
 ## Rows flat_s1in, flat_s1cm, flat_s2bus, flat_s2vr (project rows, 20%)
 
 | # | what | run | flatness at ss_cold, s1in / s1cm / s2bus / s2vr | outcome |
