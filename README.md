@@ -118,11 +118,11 @@ everything that failed stands in `signoff/pending`.
 | file | block | ports |
 |---|---|---|
 | design/kaudra_bootstrap.spice | constant-Vgs gate booster, boost = in + ~0.9 VDDA while clk is high | in boost clk vdda vss |
-| design/kaudra_cdac4.spice | stage-1 CDAC, 8-4-2-1-1 units of 4 x 4 um MIM a side, bottom-plate sampling, half-LSB shift; input switches in switched p-wells | xp xn inp inn bstp bstn vrefp vrefn vcm bstcm samp tp d3 d2 d1 d0 shift sampd vdda vss (`vcm` carries VCT) |
+| design/kaudra_cdac4.spice | stage-1 CDAC, 8-4-2-1-1 units of 4 x 4 um MIM a side, bottom-plate sampling, half-LSB shift; input switches in switched p-wells, low-threshold top-plate switches | xp xn inp inn bstp bstn vrefp vrefn vcm bstcm samp tp d3 d2 d1 d0 shift sampd vdda vss (`vcm` carries VCT) |
 | design/kaudra_comparator.spice | StrongARM with NOR RS latch and a ready flag held through reset | inp inn clk outp outn rdy vdd vss |
 | design/kaudra_resamp.spice | capacitively degenerated dynamic residue amplifier on a floating reservoir, the drawn cell | inp inn outp outn vr rst rstb ampd ampb ampc bst vbn vbp vbc vbpc vdda vss |
 | design/kaudra_ratiming.spice | the amplifier's clocks (delayed amp, complements, compensation clock) | amp rst rst_n ampd ampb ampc rstb vdda vss |
-| design/kaudra_bias.spice | constant-gm bias with a res_high_po resistor, start-up, cascode gates, VCT and VR reference levels | vdda vbn vbp vbc vbpc vctref vrref vss |
+| design/kaudra_bias.spice | constant-gm bias (2 um reference devices) with a res_high_po resistor, start-up, cascode gates, VCT and VR reference levels | vdda vbn vbp vbc vbpc vctref vrref vss |
 | design/kaudra_refbuf.spice | two-stage buffers of VR and VCT, precharged while rst_n is low | vrref vctref rst_n vr vct vdda vss |
 | design/kaudra_vcm.spice | level of the boosters that switch VCT and VR (0.45 VDDA) | vdda vbl vss |
 | design/kaudra_cdac5.spice | stage-2 CDAC, 16-8-4-2-1-1 units of 2 x 2 um MIM a side, bottom plates on the amplifier's bus | x2p x2n op on bstp bstn vrefp vrefn vr bstr samp tp d4 d3 d2 d1 d0 sampd vdda vss |

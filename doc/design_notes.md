@@ -157,9 +157,8 @@ devices give 13% sigma (`signoff sim signoff/kaudra.toml bias --corner tt
 --samples 30`, run folder build/s/v_P22S3l2_b) and 0.65 / 0.89 / 1.18 uA at
 ss_cold / tt / ff_hot.
 
-The cell also gives the cascode
-gates, the stage-1 top-plate level vctref (a pair replica above the tails'
-headroom) and vrref (0.61 VDDA). The tail current, vctref, the cascode gate
+The cell also gives the cascode gates, the stage-1 top-plate level vctref (a
+pair replica above the tails' headroom) and vrref (0.61 VDDA). The tail current, vctref, the cascode gate
 and vrref were set on the block bench at the nine points (record of
 attempts, row gain, attempt 17): a lower vctref widens the output window but
 leaves the tails without saturation at ff_hot, where the gain then grows with
