@@ -45,44 +45,45 @@ has no devices of its own.
 
 All figures come from one run unless a row says otherwise: `.ci/run` (the
 whole `signoff run` of both configurations) on a clean clone of commit
-2bcb176 on 2026-12-23 with the shared folder beside it and an empty HOME,
-with the residue amplifier simulated from its extracted layout and every
-other block as schematic transistors, the logic co-simulated in Icarus, at
-the three locked corners (tt 1.8 V 27 C; ss_cold 1.62 V -40 C; ff_hot 1.98 V
-85 C). The lock check passed and both verdicts are SIGNOFF OPEN. The run took
-31 min 25 s of wall time and 212 core-minutes on 8 cores, over the 30
-minutes and 200 core-minutes that CI may take.
+2c66957 on 2026-12-24, with nothing beside the clone and an empty HOME, with
+the residue amplifier simulated from its extracted layout and every other
+block as schematic transistors, the logic co-simulated in Icarus, at the
+three locked corners (tt 1.8 V 27 C; ss_cold 1.62 V -40 C; ff_hot 1.98 V
+85 C). With no lock folder beside the clone the lock check was not applicable
+there; `signoff lock` in the working tree passed. The verdicts are SIGNOFF
+OPEN (kaudra) and SIGNOFF PASS (kaudra_resamp). The run took 12 min 56 s of
+wall time and 95 core-minutes (94 min user, 1 min system) on 8 cores.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| gain, VDDA 1.62 / 1.8 / 1.98 V (extracted) | 7.52 to 8.48 | 5.81 / 6.42 / 6.85 | 6.03 / 6.87 / 7.39 | 5.63 / 6.06 / 6.44 | missed (pending) |
-| gain_nominal, same points (extracted) | 7.52 to 8.48 | 6.98 / 7.43 / 7.71 | 7.61 / 8.06 / 8.26 | 6.49 / 6.91 / 7.25 | missed at 5 of 9 (pending) |
-| block_gain, the amplifier alone (extracted) | 7.52 to 8.48 | 7.76 | 7.69 | 8.30 | met |
-| supply_step (extracted) | <= 0.25 LSB | 0.65 | 0.45 | 0.61 | missed (pending) |
-| offset and block_offset, sigma of 30 samples (extracted) | <= 3 mV | 3.45 | - | - | missed (pending) |
+| gain, VDDA 1.62 / 1.8 / 1.98 V (extracted) | 7.52 to 8.48 | 5.66 / 6.37 / 6.77 | 6.30 / 6.91 / 6.81 | 4.60 / 5.55 / 6.27 | missed (pending) |
+| gain_nominal, same points (extracted) | 7.52 to 8.48 | 7.01 / 7.47 / 7.77 | 7.50 / 7.93 / 8.05 | 5.93 / 6.87 / 7.36 | missed at 6 of 9 (pending) |
+| block_gain, the amplifier alone (extracted) | 7.52 to 8.48 | 7.68 | 7.62 | 7.66 | met |
+| block_gain_spread, sigma/mean of 30 samples (extracted, printed only) | 2% | 6.0% | - | - | stretch, missed |
+| supply_step (extracted) | <= 0.25 LSB | 0.77 | 0.23 | 0.71 | missed (pending) |
+| offset and block_offset, sigma of 30 samples (extracted) | <= 3 mV | 2.44 | - | - | met |
 | dc_typical | <= 1 LSB | 1 | - | - | met |
-| dc_corners | <= 2 LSB | 1 | 0 | 1 | met |
-| overrange | 0 errors | 0 | 2 | 0 | missed at ss_cold (pending) |
+| dc_corners | <= 2 LSB | 1 | 1 | 1 | met |
+| overrange | 0 errors | 0 | 0 | 0 | met |
 | wakeup | <= 300 ns | 158 | 158 | 158 | met |
-| reset_levels | <= 2 mV | 0.010 | 0.088 | 0.035 | met |
-| gain_order, sweep up and down | <= 1% | 0.997 | - | - | met |
-| vr_drift, nine points | <= 10 mV | 6.0 to 7.0 | 5.7 to 8.9 | 6.4 to 6.9 | met |
-| buf_pm | >= 45 deg | 62.8 | 69.0 | 60.8 | met |
-| buf_precharge | <= 5 mV | 2.8 | 6.9 | 3.3 | missed at ss_cold (pending) |
-| bias_startup, bias_current | 1; 0.6 to 1.2 uA | 1; 0.846 | 1; 0.802 | 1; 0.872 | met |
+| reset_levels | <= 2 mV | 0.004 | 0.039 | 0.036 | met |
+| gain_order, sweep up and down | <= 1% | 1.057 | - | - | missed (pending) |
+| vr_drift, nine points | <= 10 mV | 6.1 to 7.1 | 6.0 to 8.2 | 6.7 to 7.2 | met |
+| buf_pm | >= 45 deg | 62.8 | 69.4 | 60.7 | met |
+| buf_precharge | <= 5 mV | 1.4 | 2.1 | 3.3 | met |
+| bias_startup, bias_current | 1; 0.6 to 1.2 uA | 1; 0.886 | 1; 0.646 | 1; 1.184 | met |
+| bias_spread, sigma/mean of 30 samples | <= 0.2 | 0.130 | - | - | met |
 | cmp_offset, 3 sigma of 30 samples | <= 8 mV | 6.74 | - | - | met |
 | cmp_time, cmp_wrong, cmp_hold, cmp_noise | 3 ns, 0, >= 1 ns, 1 mV | 1.06, 0, 6.43, 0.31 | 1.61, 0, 6.56, 0.28 | 0.80, 0, 6.37, 0.39 | met |
-| flat_s1in, flat_s1cm, flat_s2bus, flat_s2vr | <= 20% | 0.3, 11.1, 0.3, 9.9 | 1.4, 21.9, 1.3, 19.4 | 0.2, 5.1, 0.3, 5.0 | flat_s1cm missed at ss_cold (pending) |
-| samp_delay_sens | <= 100 ps | 31.6 | 49.8 | 20.8 | met |
-| power | <= 0.5 mW | analog share 214.4 uW | - | - | pending: the routed logic's report |
+| flat_s1in, flat_s1cm, flat_s2bus, flat_s2vr | <= 20% | 0.3, 5.8, 0.3, 9.9 | 1.4, 9.7, 1.3, 19.4 | 0.2, 4.5, 0.3, 5.0 | met |
+| samp_delay_sens | <= 100 ps | 31.7 | 51.9 | 20.4 | met |
+| power | <= 0.5 mW | analog share 221.0 uW | - | - | pending: the routed logic's report |
 | sndr, ripple, model_match, logic and flow rows | | not built | | | pending |
 
 The layout of kaudra_resamp (42401 um2) passes DRC in KLayout's kit deck and
 Magic's rules and matches its schematic, and both of its faults are caught
 (a swapped pair gate by lvs, CS tied to VSS by block_gain). The analog power
-at tt is VDDA 189.5 uW, VREFP 20.8 uW and VREFN 4.1 uW; the residue
-amplifier's tail current rose by half in this design (record of attempts,
-row gain, attempt 17).
+at tt is VDDA 196.1 uW, VREFP 20.9 uW and VREFN 4.1 uW.
 
 Codes of the eight DC points (two conversions each), then +1.3 V, -1.3 V and
 the code-127 point again, same run:
@@ -90,8 +91,8 @@ the code-127 point again, same run:
 | corner | codes | max error |
 |---|---|---|
 | tt | 3 3, 46 46, 64 64, 100 100, 127 127, 128 128, 191 191, 252 252; 255, 0, 127 | 1 LSB |
-| ss_cold | 3 3, 47 47, 64 64, 100 100, 127 127, 128 128, 191 191, 252 252; 255, 2, 123 | 0 LSB |
-| ff_hot | 3 3, 47 46, 65 65, 100 100, 127 127, 129 129, 191 191, 252 252; 255, 0, 127 | 1 LSB |
+| ss_cold | 3 3, 46 46, 65 64, 100 100, 127 127, 129 128, 191 191, 252 252; 255, 0, 126 | 1 LSB |
+| ff_hot | 3 3, 46 46, 65 65, 100 100, 127 127, 129 129, 191 191, 252 252; 255, 0, 127 | 1 LSB |
 
 ## Commands
 
@@ -144,8 +145,8 @@ outside CI.
 `signoff/pending` lists every row not yet met, with its best figure and
 reason, and every part of the specification not built yet. `make check`
 prints it. The converter codes its eight DC points within 1 LSB at the three
-corners. The interstage gain over +-75 mV is within 6% of 8 at four of the
-nine corner and supply points and varies by about +-12% over them, so the
+corners. The interstage gain over +-75 mV is within 6% of 8 at three of the
+nine corner and supply points and varies by about +-15% over them, so the
 amplifier is not yet ratio-set at ff_hot and at 1.62 V. The Python model,
 the logic's benches and flow, the power total and two of the four planned
 faults come later.
