@@ -146,6 +146,18 @@ VCT's spans.
 prints the average power of VDDA, VDDD, VREFP and VREFN (`analog_uw`), each
 as the mean of |V * I|, so a reference that sinks current is charged for it.
 The logic runs as an Icarus model and draws nothing from VDDD in this
-bench. Its
-post script adds the routed logic's power report once the logic's flow
+bench. Its post script adds the routed logic's power report once the logic's flow
 exists and prints `total_mw`.
+
+## Conversion control
+
+**ctrl_reset** runs kaudra_ctrl alone in Icarus (`benches/ctrl_reset_tb.sv`)
+and counts every output bit that is unknown or floating, 3 ns after each
+clock edge. RST_N starts unknown and falls at 1.7 ns, with the comparator
+inputs unknown for the whole reset. It is released off a clock edge, and
+forty conversions follow with seeded comparator decisions. RST_N then falls
+again in the middle of a conversion, with the comparator inputs unknown
+again, and twenty conversions follow the second release. Figures: `checks`
+(994) and `unknowns`. A copy of kaudra_ctrl with the reset of one comparator
+clock enable removed gave 8 unknowns, all during the reset (run once by hand,
+not kept as a fault).
