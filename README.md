@@ -132,6 +132,8 @@ everything that failed stands in `signoff/pending`.
 | rtl/kaudra_ctrl_cosim.sv | d_cosim wrapper, one input and one output vector | |
 | layout/kaudra_resamp.tcl | the amplifier's layout (Magic, kit generators) | |
 | design/gen/gen_cdac.py | generator of the two CDAC netlists | |
+| kaudra/model.py | behavioural model of the converter: SAR stages with unit weights and comparator offsets, amplifier gain, offset and compression, correction | |
+| kaudra/ctrl_vectors.py | the model's comparator decisions and codes for ctrl_bench | |
 
 The benches are plain ngspice decks in `benches/` (*KAUDRA testbenches*).
 `signoff/kaudra.toml` (kind models) holds every row of the converter and
@@ -147,9 +149,11 @@ reason, and every part of the specification not built yet. `make check`
 prints it. The converter codes its eight DC points within 1 LSB at the three
 corners. The interstage gain over +-75 mV is within 6% of 8 at three of the
 nine corner and supply points and varies by about +-15% over them, so the
-amplifier is not yet ratio-set at ff_hot and at 1.62 V. The Python model,
-the logic's benches and flow, the power total and two of the four planned
-faults come later.
+amplifier is not yet ratio-set at ff_hot and at 1.62 V. The conversion
+control passes its self-checking bench around the model's converter and its
+reset test in Icarus, and a dropped -8 in its correction is caught. The
+model's parameters from block simulations, its spectrum and ripple runs, the
+logic's flow, the power total and the stage-2 CDAC fault come later.
 
 The documents are in `doc/`: *KAUDRA design notes*, *KAUDRA testbenches*,
 *KAUDRA design review table*, *KAUDRA design failures*, *KAUDRA: record of

@@ -161,3 +161,20 @@ again, and twenty conversions follow the second release. Figures: `checks`
 (994) and `unknowns`. A copy of kaudra_ctrl with the reset of one comparator
 clock enable removed gave 8 unknowns, all during the reset (run once by hand,
 not kept as a fault).
+
+**ctrl_bench** runs kaudra_ctrl alone in Icarus (`benches/ctrl_bench_tb.sv`)
+on the comparator decisions of the model's converter (`kaudra/model.py`).
+`kaudra/ctrl_vectors.py` writes one line a conversion: both stages'
+decisions, their ready flags and the code and undecided flag that the model
+gives. It converts the centres of the 256 codes, 200 seeded random inputs
+over +-1.35 V and four over-range inputs with four converters: the ideal
+design, a stage-1 comparator offset of +40 mV, one of -40 mV with a gain of
+7.4, and a gain of 8.6 with amplifier and stage-2 offsets and 3% compression,
+so the stage-2 codes use the redundancy at both ends. About 3% of the
+conversions carry an undecided decision, for which the bench drives the
+comparator's output high with its ready flag low. Each stage's decisions are
+taken from the control's clock index when its comparator clock rises, and
+every output code and undecided flag is compared with the model's. Figures:
+`conversions` and `checks` (1840) and `failures`. The planted fault
+ctrl_no_minus8 (`tests/faults/ctrl_no_minus8.patch`) drops the correction's
+-8, which gave 1747 failures (run once by hand on a copy).
