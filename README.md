@@ -45,14 +45,14 @@ has no devices of its own.
 
 All figures come from one run unless a row says otherwise: `.ci/run` (the
 whole `signoff run` of both configurations) on a clean clone of commit
-2c66957 on 2026-12-24, with nothing beside the clone and an empty HOME, with
+5df0edf on 2026-12-24, with nothing beside the clone and an empty HOME, with
 the residue amplifier simulated from its extracted layout and every other
 block as schematic transistors, the logic co-simulated in Icarus, at the
 three locked corners (tt 1.8 V 27 C; ss_cold 1.62 V -40 C; ff_hot 1.98 V
 85 C). With no lock folder beside the clone the lock check was not applicable
 there; `signoff lock` in the working tree passed. The verdicts are SIGNOFF
-OPEN (kaudra) and SIGNOFF PASS (kaudra_resamp). The run took 12 min 56 s of
-wall time and 95 core-minutes (94 min user, 1 min system) on 8 cores.
+OPEN (kaudra) and SIGNOFF PASS (kaudra_resamp). The run took 13 min 27 s of
+wall time and 96 core-minutes (95 min user, 1 min system) on 8 cores.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -78,11 +78,14 @@ wall time and 95 core-minutes (94 min user, 1 min system) on 8 cores.
 | flat_s1in, flat_s1cm, flat_s2bus, flat_s2vr | <= 20% | 0.3, 5.8, 0.3, 9.9 | 1.4, 9.7, 1.3, 19.4 | 0.2, 4.5, 0.3, 5.0 | met |
 | samp_delay_sens | <= 100 ps | 31.7 | 51.9 | 20.4 | met |
 | power | <= 0.5 mW | analog share 221.0 uW | - | - | pending: the routed logic's report |
-| sndr, ripple, model_match, logic and flow rows | | not built | | | pending |
+| logic_bench, failures over 1840 conversions of the model's converter | 0 | 0 | - | - | met |
+| logic_reset, unknown outputs over 994 checks | 0 | 0 | - | - | met |
+| sndr, ripple, model_match and the flow rows | | not built | | | pending |
 
 The layout of kaudra_resamp (42401 um2) passes DRC in KLayout's kit deck and
 Magic's rules and matches its schematic, and both of its faults are caught
-(a swapped pair gate by lvs, CS tied to VSS by block_gain). The analog power
+(a swapped pair gate by lvs, CS tied to VSS by block_gain), as is the
+dropped -8 in the correction (by logic_bench). The analog power
 at tt is VDDA 196.1 uW, VREFP 20.9 uW and VREFN 4.1 uW.
 
 Codes of the eight DC points (two conversions each), then +1.3 V, -1.3 V and
