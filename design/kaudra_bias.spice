@@ -2,8 +2,8 @@
 + rgm=80 rsr=330 rnc=700 rpc=540 rr1=320 rr2=500
 
 * constant-gm core
-* the nfets are four times the pair's length at its W/L: at l=0.5 their
-* threshold mismatch moved the current by 68% sigma, at l=2 by 11%
+* nfets at four times the pair's length and its W/L, so their threshold
+* mismatch moves the current by about 13% sigma instead of 68%
 XMP1 pg pg vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP2 ng pg vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=2 ad=0.49 as=0.49 pd=3.94 ps=3.94

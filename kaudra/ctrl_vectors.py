@@ -1,4 +1,3 @@
-"""Comparator decisions and expected codes of the model's converter, for the logic's bench."""
 import random
 import sys
 

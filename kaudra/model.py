@@ -1,4 +1,3 @@
-"""Behavioural model of the KAUDRA converter: stage-1 SAR, residue amplifier, stage-2 SAR, correction."""
 from dataclasses import dataclass, field
 
 VREF = 1.2                 # differential full scale is +-VREF

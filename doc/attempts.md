@@ -108,6 +108,19 @@ row reads 0.77 LSB at tt, 0.22 at ss_cold and 0.71 at ff_hot (`signoff sim
 signoff/kaudra.toml ra_supply --corner tt,ss_cold,ff_hot`, run folder
 build/s/rs8, 2026-12-24), against 0.65, 0.45 and 0.61 before it.
 
+## Row gain_order (slopes of the sweep up and down within 1%)
+
+No change has been aimed at this row yet. Its figure moved with changes made
+for other rows:
+
+| design | run | order_diff_pct |
+|---|---|---|
+| before the bias change of attempt 18 of row gain | CI run of 2bcb176, 2026-12-23 | 0.997 |
+| stage-1 top-plate booster lifted from VCT (row overrange, attempt 2, reverted) | build/hC/a1_order, before the bias change | 1.29 |
+| new bias core, bench at its old 50 ps step | ngspice on a copy of the run deck (scratch), 2026-12-24 | 1.044 |
+| new bias core, bench at 200 ps | `signoff sim signoff/kaudra.toml ra_order --corner tt`, build/s/ro200 | 1.054 |
+| with the low-threshold top-plate switches | build/s/ro9; CI run of 5df0edf | 1.057 |
+
 ## Rows flat_s1in, flat_s1cm, flat_s2bus, flat_s2vr (project rows, 20%)
 
 | # | what | run | flatness at ss_cold, s1in / s1cm / s2bus / s2vr | outcome |

@@ -148,6 +148,12 @@ gate node is 1.68/2 um, the PMOS mirrors 2/2 um, so the current's spread is
 (VCT 180 mV from its level at the end of the reset with 2/4 um PMOS
 mirrors), so the pull-up is shorter and the kick device longer.
 
+**gain_order after the bias change.** Symptom: the slopes of the sweep run up
+and down differed by 1.044% (ra_order at tt), where 0.997% had been read
+before the bias core moved to 2 um devices. Cause: not traced. The memory of
+the previous residue in the undriven cascode sources cp and cn (row
+supply_step, attempts 7 to 9) is suspected, not shown. Fix: open (pending).
+
 ## Comparator (kaudra_comparator)
 
 **Two nodes with one name.** Symptom: in reset the operating point had the
@@ -448,3 +454,9 @@ rb_ff_hot), VCT moves by 0.16 mV at most, and the block gain is unchanged.
 With the bias core at 2 um (bias current under mismatch, above) it reads
 1.43 / 2.08 / 3.34 (build/hB/rbm_tt, rbm_ss and rbm_ff_hot), where the
 4/1 um pair would read 8.48 mV at ss_cold.
+
+**adc_dc at a 200 ps maximum step.** Symptom: a copy of the tt run deck with
+its maximum step raised from 50 ps to 200 ps coded every frame 0 and read a
+reset-level error of 1070 mV. Cause: not traced (the same change left ra_gain
+and ra_order within 0.005 of their figures). Fix: adc_dc keeps its 50 ps
+step.
