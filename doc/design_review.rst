@@ -48,13 +48,13 @@ results, and figures without a run named come from it.
      - bias (rows bias_current, bias_spread), bias_startup (row
        bias_startup), gain rows at nine points
      - Bias met (0.65 to 1.18 uA over the corners, 13% sigma under mismatch,
-       CI run of 5df0edf); gain pending
+       CI run of df17ec7); gain pending
    * - R6
      - Pair cannot meet settling, Miller loss and offset together
      - Miller loss inside the ratio; offset on a block bench
      - Rows offset, block_offset, gain_nominal on one sizing
      - offset and block_offset met (2.44 mV on the extraction, CI run of
-       5df0edf) once the bias core moved to 2 um devices; gain pending
+       df17ec7) once the bias core moved to 2 um devices; gain pending
    * - R7
      - The reset cleared only the outputs, so CS kept charge from the trials
      - Reset shorts CS and holds both sources at VSS, static during the trials
@@ -78,7 +78,7 @@ results, and figures without a run named come from it.
      - ra_gain at nine points (rows gain, gain_nominal); ra_block (row
        block_gain, extracted)
      - Open: gain_nominal met at 3 of 9 points (5.93 to 8.05, CI run of
-       5df0edf); block_gain met (7.62 to 7.68); pending with its record of
+       df17ec7); block_gain met (7.62 to 7.68); pending with its record of
        attempts (18)
    * - R11
      - VR follows the residue history (0.92 to 0.75 V over a sweep)
@@ -87,7 +87,7 @@ results, and figures without a run named come from it.
        refbuf_stab (row buf_pm)
      - gain_order missed (1.06%, pending; 1.0% before the bias change);
        buf_pm met (61 to 69 deg); vr_drift met (6.0 to 8.2 mV), CI run of
-       5df0edf
+       df17ec7
    * - R12
      - A lower gate level or a kicked reservoir moves the window without
        widening it
@@ -117,7 +117,7 @@ results, and figures without a run named come from it.
      - Order check at tt only, offset on a block bench, reset state instead
        of settling frames
      - The whole run's wall and CPU time (README)
-     - Met: 13 min 27 s and 96 core-minutes on 8 cores (CI run of 5df0edf),
+     - Met: 13 min 47 s and 101 core-minutes on 8 cores (CI run of df17ec7),
        after the block deck went to four frames at a 200 ps step and ra_gain
        and ra_order to a 200 ps step (31 min 25 s and 212 core-minutes at
        2bcb176)
@@ -126,7 +126,7 @@ results, and figures without a run named come from it.
      - Reset state in kaudra_ctrl, buffer precharge, no initial conditions
      - adc_dc (rows reset_levels, wakeup), refbuf_stab (row buf_precharge)
      - reset_levels met; wakeup met (158 ns at the three corners);
-       buf_precharge met (1.4 to 3.3 mV), CI run of 5df0edf
+       buf_precharge met (1.4 to 3.3 mV), CI run of df17ec7
    * - S1
      - The comparator's reset could clear rdy before the routed logic
        captures it
@@ -137,5 +137,5 @@ results, and figures without a run named come from it.
      - Supply ripple moves the sampling instant
      - The instant's analog delay measured against the supplies
      - samp_delay (row samp_delay_sens)
-     - Analog part met (20 to 52 ps, CI run of 5df0edf); the logic's share
+     - Analog part met (20 to 52 ps, CI run of df17ec7); the logic's share
        and the model's ripple run pending

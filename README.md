@@ -45,14 +45,14 @@ has no devices of its own.
 
 All figures come from one run unless a row says otherwise: `.ci/run` (the
 whole `signoff run` of both configurations) on a clean clone of commit
-5df0edf on 2026-12-24, with nothing beside the clone and an empty HOME, with
-the residue amplifier simulated from its extracted layout and every other
-block as schematic transistors, the logic co-simulated in Icarus, at the
-three locked corners (tt 1.8 V 27 C; ss_cold 1.62 V -40 C; ff_hot 1.98 V
-85 C). With no lock folder beside the clone the lock check was not applicable
-there; `signoff lock` in the working tree passed. The verdicts are SIGNOFF
-OPEN (kaudra) and SIGNOFF PASS (kaudra_resamp). The run took 13 min 27 s of
-wall time and 96 core-minutes (95 min user, 1 min system) on 8 cores.
+df17ec7 on 2026-12-24, with the shared folder beside the clone and an empty
+HOME, with the residue amplifier simulated from its extracted layout and
+every other block as schematic transistors, the logic co-simulated in Icarus,
+at the three locked corners (tt 1.8 V 27 C; ss_cold 1.62 V -40 C; ff_hot
+1.98 V 85 C). The lock check passed in both configurations, and the verdicts
+are SIGNOFF OPEN (kaudra) and SIGNOFF PASS (kaudra_resamp). The run took
+13 min 47 s of wall time and 101 core-minutes (100.6 min user, 0.9 min
+system) on 8 cores.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
