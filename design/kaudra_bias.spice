@@ -14,10 +14,10 @@ XMN2d pg ng nr nr sky130_fd_pr__nfet_01v8 w=1.68 l=2 ad=0.49 as=0.49 pd=3.94 ps=
 XR nr vss vss sky130_fd_pr__res_high_po_0p35 l={rgm}
 
 * start-up
-* The l=4 pull-up starts the core within 30 ns of a 10 ns ramp at -40 C and
-* draws about 3 uA once XMS2 holds su low; the l=2 kick limits the overshoot.
-XMS1 su vss vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMS2 su ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The pull-up's gate is on ng, so it weakens once the core runs, and the sink
+* at about six times the core current outruns it at least fourfold.
+XMS1 su ng vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS2 su ng vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=1 ad=1.95 as=1.95 pd=14.02 ps=14.02
 XMS3 pg su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * tail gate

@@ -3,7 +3,8 @@ KAUDRA design review table
 
 The design review of the plan found R1 to R9, the review after the first cut
 found R10 to R17, a second review of the plan added S1 and S2, and the review
-of the amplifier's second revision found R18 to R22 and one minor case (M1). Each row gives the failing case, the fix, the bench or run that
+of the amplifier's second revision found R18 to R22 and one minor case (M1), and a
+later run of the bias at the upper supply found B1. Each row gives the failing case, the fix, the bench or run that
 covers it and its status. "Whole run" is the CI run named in the README's
 results, and figures without a run named come from it.
 
@@ -53,8 +54,8 @@ results, and figures without a run named come from it.
        coefficient ngspice applies; start-up bench
      - bias (rows bias_current, bias_spread), bias_startup (row
        bias_startup), gain rows at nine points
-     - Bias met (0.65 to 1.18 uA over the corners, 13% sigma under mismatch,
-       CI run of df17ec7); gain pending
+     - Bias met (0.65 to 1.18 uA over the corners, 15% sigma under mismatch,
+       run build/s17/rows1 of 2026-12-24); gain pending
    * - R6
      - Serious
      - Pair cannot meet settling, Miller loss and offset together
@@ -225,3 +226,9 @@ results, and figures without a run named come from it.
      - Open: the control's new timing, not released, joins at c4
        rising; cdac5 opens its references 0.31 ns and closes its bus switches
        0.69 ns after samp2 rises (scratch whole-core run at tt); not on main
+   * - B1
+     - Serious
+     - Bias core oscillates at 1.98 V and at cold, start-up never off
+     - Pull-up gated by ng, sink six times the core current
+     - bias_step (row bias_steady), bias_startup over a window, both at three supplies
+     - Met

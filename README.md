@@ -43,41 +43,45 @@ has no devices of its own.
 
 ## Results
 
-All figures come from one run unless a row says otherwise: `.ci/run` (the
-whole `signoff run` of both configurations) on a clean clone of commit
-df17ec7 on 2026-12-24, with the shared folder beside the clone and an empty
-HOME, with the residue amplifier simulated from its extracted layout and
-every other block as schematic transistors, the logic co-simulated in Icarus,
-at the three locked corners (tt 1.8 V 27 C; ss_cold 1.62 V -40 C; ff_hot
-1.98 V 85 C). The lock check passed in both configurations, and the verdicts
-are SIGNOFF OPEN (kaudra) and SIGNOFF PASS (kaudra_resamp). The run took
-13 min 47 s of wall time and 101 core-minutes (100.6 min user, 0.9 min
-system) on 8 cores.
+Every row whose bench holds the bias generator comes from `signoff sim`
+runs of 2026-12-24 on the design released here, after the generator's
+start-up fix: `signoff sim signoff/kaudra.toml BENCH` for the converter's
+rows (run folders build/s17/rows1, rows2 and rows3) and `signoff run
+signoff/kaudra_resamp.toml` for the drawn amplifier (lock, DRC, LVS, block
+rows and faults, verdict SIGNOFF PASS). The comparator, switch and logic rows,
+whose benches hold no bias cell, come from `.ci/run` on a clean clone of
+commit df17ec7 on 2026-12-24 (the whole `signoff run` of both
+configurations, with the shared folder beside the clone and an empty HOME).
+In every run the residue amplifier is simulated from its extracted layout and
+every other block as schematic transistors, with the logic co-simulated in
+Icarus, at the three locked corners (tt 1.8 V 27 C; ss_cold 1.62 V -40 C;
+ff_hot 1.98 V 85 C).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| gain, VDDA 1.62 / 1.8 / 1.98 V (extracted) | 7.52 to 8.48 | 5.66 / 6.37 / 6.77 | 6.30 / 6.91 / 6.81 | 4.60 / 5.55 / 6.27 | out of reach (pending, printed) |
-| gain_nominal, same points (extracted) | 7.52 to 8.48 | 7.01 / 7.47 / 7.77 | 7.50 / 7.93 / 8.05 | 5.93 / 6.87 / 7.36 | missed at 6 of 9 (pending) |
+| gain, VDDA 1.62 / 1.8 / 1.98 V (extracted) | 7.52 to 8.48 | 5.66 / 6.37 / 6.86 | 6.30 / 6.87 / 7.27 | 4.60 / 5.55 / 6.27 | out of reach (pending, printed) |
+| gain_nominal, same points (extracted) | 7.52 to 8.48 | 7.01 / 7.47 / 7.76 | 7.50 / 7.80 / 8.03 | 5.93 / 6.87 / 7.36 | missed at 6 of 9 (pending) |
 | block_gain, the amplifier alone (extracted) | 7.52 to 8.48 | 7.68 | 7.62 | 7.66 | met |
-| block_gain_spread, sigma/mean of 30 samples (extracted, printed only) | 2% | 6.0% | - | - | stretch, missed |
-| supply_step (extracted) | <= 0.25 LSB | 0.77 | 0.23 | 0.71 | missed (pending) |
-| offset and block_offset, sigma of 30 samples (extracted) | <= 3 mV | 2.44 | - | - | met |
+| block_gain_spread, sigma/mean of 30 samples (extracted, printed only) | 2% | 6.3% | - | - | stretch, missed |
+| supply_step (extracted) | <= 0.25 LSB | 0.78 | 0.22 | 0.72 | missed (pending) |
+| offset and block_offset, sigma of 30 samples (extracted) | <= 3 mV | 2.42 | - | - | met |
 | dc_typical | <= 1 LSB | 1 | - | - | met |
 | dc_corners | <= 2 LSB | 1 | 1 | 1 | met |
 | overrange | 0 errors | 0 | 0 | 0 | met |
 | wakeup | <= 300 ns | 158 | 158 | 158 | met |
 | reset_levels | <= 2 mV | 0.004 | 0.039 | 0.036 | met |
 | gain_order, sweep up and down | <= 1% | 1.057 | - | - | missed (pending) |
-| vr_drift, nine points | <= 10 mV | 6.1 to 7.1 | 6.0 to 8.2 | 6.7 to 7.2 | met |
+| vr_drift, nine points | <= 10 mV | 6.1 to 7.1 | 5.4 to 8.2 | 6.7 to 7.2 | met |
 | buf_pm | >= 45 deg | 62.8 | 69.4 | 60.7 | met |
-| buf_precharge | <= 5 mV | 1.4 | 2.1 | 3.3 | met |
-| bias_startup, bias_current | 1; 0.6 to 1.2 uA | 1; 0.886 | 1; 0.646 | 1; 1.184 | met |
-| bias_spread, sigma/mean of 30 samples | <= 0.2 | 0.130 | - | - | met |
+| buf_precharge | <= 5 mV | 3.5 | 2.6 | 3.3 | met |
+| bias_startup at 1.62, 1.8 and 1.98 V; bias_current | 1; 0.6 to 1.2 uA | 1; 0.886 | 1; 0.646 | 1; 1.183 | met |
+| bias_steady, worst of 1.62, 1.8 and 1.98 V | <= 1% | 0.0007 | 0.0037 | 0.0012 | met |
+| bias_spread, sigma/mean of 30 samples | <= 0.2 | 0.151 | - | - | met |
 | cmp_offset, 3 sigma of 30 samples | <= 8 mV | 6.74 | - | - | met |
 | cmp_time, cmp_wrong, cmp_hold, cmp_noise | 3 ns, 0, >= 1 ns, 1 mV | 1.06, 0, 6.43, 0.31 | 1.61, 0, 6.56, 0.28 | 0.80, 0, 6.37, 0.39 | met |
 | flat_s1in, flat_s1cm, flat_s2bus, flat_s2vr | <= 20% | 0.3, 5.8, 0.3, 9.9 | 1.4, 9.7, 1.3, 19.4 | 0.2, 4.5, 0.3, 5.0 | met |
-| samp_delay_sens | <= 100 ps | 31.7 | 51.9 | 20.4 | met |
-| power (logic from `make flow` at 26f5b74, power run of 2026-12-24) | <= 0.5 mW | 0.513: analog 221.0 uW, routed logic 292 uW | - | - | missed (pending) |
+| samp_delay_sens | <= 100 ps | 31.8 | 52.0 | 20.6 | met |
+| power (run build/s17/rows1, with the routed logic of `make flow` of 2026-12-24, control of 26f5b74, added by benches/power_post.py) | <= 0.5 mW | 0.508: analog 216.3 uW, routed logic 292 uW | - | - | missed (pending) |
 | logic_bench, failures over 1840 conversions of the model's converter | 0 | 0 | - | - | met |
 | logic_reset, unknown outputs over 994 checks | 0 | 0 | - | - | met |
 | route_violations; setup and hold slack at slow and fast (`make flow` at 26f5b74, then ctrl_flow alone) | 0; >= 0 ns | 0; 0.151 / 0.845 ns slow, 1.112 / 0.263 ns fast | - | - | met |
@@ -87,10 +91,10 @@ The layout of kaudra_resamp (42401 um2) passes DRC in KLayout's kit deck and
 Magic's rules and matches its schematic, and both of its faults are caught
 (a swapped pair gate by lvs, CS tied to VSS by block_gain), as is the
 dropped -8 in the correction (by logic_bench). The analog power
-at tt is VDDA 196.1 uW, VREFP 20.9 uW and VREFN 4.1 uW.
+at tt is VDDA 191.4 uW, VREFP 20.9 uW and VREFN 4.1 uW.
 
 Codes of the eight DC points (two conversions each), then +1.3 V, -1.3 V and
-the code-127 point again, same run:
+the code-127 point again (adc_dc, run folder build/s17/rows3):
 
 | corner | codes | max error |
 |---|---|---|
@@ -171,7 +175,7 @@ reset test in Icarus, and a dropped -8 in its correction is caught. The
 control is placed and routed on sky130hd with no violations and meets setup
 and hold at the slow and fast corners, with cmp and rdy timed from its
 routed comparator clocks. With its 292 uW the total power at tt is
-0.513 mW, over the 0.5 mW row, since every flop sees the 80 MHz clock. The
+0.508 mW, over the 0.5 mW row, since every flop sees the 80 MHz clock. The
 model's parameters from block simulations, its spectrum and ripple runs and
 the stage-2 CDAC fault come later.
 

@@ -173,6 +173,24 @@ the row reads 0.77 LSB at tt, 0.22 at ss_cold and 0.71 at ff_hot, against
 0.65, 0.45 and 0.61 before it (ra_supply `--corner tt,ss_cold,ff_hot`, run
 folder build/s/rs8, 2026-12-24).
 
+## Bias
+
+### Rows bias_steady and bias_startup (core current still within 1% over a late microsecond at 1.62, 1.8 and 1.98 V)
+
+Runs of 2026-12-24. The scratch grid is a configuration outside the project
+(build/s17/xg.toml) that runs the bias cell alone at tt, ss and ff with the
+passives low and high, at -40, 27 and 85 C and 1.62, 1.8 and 1.98 V. Buffer
+precharge is refbuf_stab at the three corners.
+
+| # | Change | Run | Figures | Outcome |
+|---|---|---|---|---|
+| 1 | Start-up of the first cut: pull-up 0.42/4 um gate on VSS, sink 4/0.5 um on ng | bias_step and bias_startup at the three corners (build/s17/old_rows) | bias_steady 14.1% at tt 1.98 V, 7.9% and 76.5% at ss_cold 1.8 and 1.98 V; bias_startup 0 at tt and ss_cold 1.98 V | Missed. The sink takes 3.5 to 4 times the core current, the pull-up 1.6 to 4.9 uA. |
+| 2 | Pull-up four 0.42/8 um in series, sink 6.72/2 um | Scratch grid (build/s17/g1, su1); refbuf_stab (build/s17/new_bias) | Still everywhere, su below 10 mV; start 74 to 177 ns; buf_precharge 114 to 370 mV | Not adopted. The stack's channel transit time delays the start. |
+| 3 | Single pull-up 0.42/8 um with its gate on ng, sink 6.72/2 um | Scratch grid (g2, su2); refbuf_stab (new_bias2) | Still everywhere; start 23 to 56 ns; buf_precharge 6.1 to 24.6 mV | Not adopted. The large sink gate on ng adds to the start's overshoot. |
+| 4 | Pull-up 0.42/4 um on ng, sink 6.72/2 um, kick 0.42/2, 0.42/4 or 0.42/1 um | eval runs A, B, C (build/s17/e_*) | buf_precharge 3.3 to 6.7 mV, moving with the start time by a few ns | Not adopted |
+| 5 | Pull-up 0.42/4 um on ng, sink 3.36/1 um | eval run E (build/s17/e_E), probe p3 | buf_precharge 2.0 / 2.3 / 3.3 mV; the sink outruns the pull-up only 1.9 times at ff, 85 C, 1.98 V with the passives high | Not adopted, too little margin |
+| 6 | Pull-up 0.42/4 um on ng, sink 6.72/1 um (about six times the core current) | Scratch grid (g3, su3); rows at the three corners (build/s17/rows1) and four crossings (x1) | bias_steady at most 0.004%, su at most 16 mV, start 15 to 29 ns, buf_precharge 3.5 / 2.6 / 3.3 mV | Met, adopted |
+
 ## Reference buffers
 
 ### Row buf_precharge (at most 5 mV at the end of a 200 ns reset)

@@ -120,9 +120,17 @@ so it runs on the extraction.
 
 ## Bias and references
 
-**bias** prints the reference current `ibias_ua` of kaudra_bias, and
-**bias_startup** ramps the supply from 0 in 1 us and prints `startup_ok`
-and the settled current. **refbuf_stab** opens each buffer's loop at its
+**bias** prints the reference current `ibias_ua` of kaudra_bias.
+**bias_startup** ramps two copies of the cell from 0, one in 10 ns and one in
+10 us, and prints `startup_ok`, which is 1 only where each core current stays
+above 0.5 uA and within 1% peak to peak over a late microsecond (2 to 3 us and
+12 to 13 us), with the settled currents and `t_start_ns`, the fast copy's
+time to 90% of its current. **bias_step** holds the cell with its loads (both
+buffers running, the amplifier in reset with its inputs on VCT), steps
+VDDA by 10 mV at 100 ns and prints `core_ripple_pct`, the peak to peak over
+the mean of the core current (XMP1's drain) from 2 to 3 us, and the start-up
+node's level `su_v`. Both rows run at 1.62, 1.8 and 1.98 V at every corner.
+**refbuf_stab** opens each buffer's loop at its
 feedback gate with an AC probe and prints `phase_margin_deg`,
 `unity_gain_mhz` (the lower loop) and `loop_gain_db`; a 1 uA load step gives
 `settle_ns` and the output resistance; a supply ramp with RST_N held low for

@@ -3,12 +3,16 @@
 The locked corners pair slow silicon with high passives and fast silicon with
 low passives. Before those corners count as closed, the shortest bench of each
 block is run once at two crossings that the specification's ranges also allow.
-Both crossings hold VDDA and VDDD at 1.62 V.
+The first two crossings hold VDDA and VDDD at 1.62 V. The other two pair
+cold silicon with the upper and the nominal supply, where the bias
+generator's start-up branch once stayed on (section Bias at the upper supply).
 
 | Corner | Process | VDDA, VDDD | Temperature | res, cap |
 |---|---|---|---|---|
 | ss_cold_low | ss | 1.62 V | -40 C | low |
 | ff_hot_low | ff | 1.62 V | 85 C | high |
+| ff_cold_high | ff | 1.98 V | -40 C | low |
+| tt_cold | tt | 1.8 V | -40 C | nominal |
 
 The crossings live in a configuration outside `signoff/`, because CI runs
 every configuration there. `crossings/kaudra_crossings.toml` includes
@@ -36,6 +40,9 @@ res = "high"
 cap = "high"
 params = {vddd = 1.62, vrefp = 1.5, vrefn = 0.3, vcm_in = 0.9, rref = 100, rsig = 50, fclk = 80e6, tedge = 2e-10}
 ```
+
+The file also holds ff_cold_high and tt_cold, written the same way with the
+values of the table above.
 
 ## Commands
 
@@ -74,7 +81,9 @@ corners, so signoff judged it at the crossings as well. No row of
 `signoff/kaudra.toml` reads ra_offset. Its gain (the slope over +-75 mV of
 residue) is judged by block_gain (7.52 to 8.48) in
 `signoff/kaudra_resamp.toml` at that configuration's own corners, and it is
-listed here against that range.
+listed here against that range. The bias and buffer rows of this table are
+those of the earlier bias start-up. Their present figures are in section Bias
+at the upper supply.
 
 | Bench | Row | Figure | Limit | ss_cold_low | ff_hot_low | Source | Verdict |
 |---|---|---|---|---|---|---|---|
@@ -103,6 +112,35 @@ listed here against that range.
 One row misses at a crossing: dc_typical at ss_cold_low, a row that the
 specification judges at tt only. The amplifier's block gain is below
 block_gain's range at both crossings.
+
+## Bias at the upper supply
+
+The bias benches and the buffers' bench ran at the four crossings after the
+start-up fix, and ra_offset at the two new ones, from the project root on the
+work branch of the fix (`make build layout` first). Rows bias_startup and
+bias_steady sweep VDDA over 1.62, 1.8 and 1.98 V at each crossing, so the
+table gives their worst value.
+
+```sh
+signoff sim crossings/kaudra_crossings.toml bias bias_step bias_startup refbuf_stab --corner ss_cold_low,ff_hot_low,ff_cold_high,tt_cold -j 5 --out build/s17/x1
+signoff sim crossings/kaudra_crossings.toml ra_offset --corner ff_cold_high,tt_cold --samples 0 -j 2 --out build/s17/x2
+```
+
+| Bench | Row | Figure | Limit | ss_cold_low | ff_hot_low | ff_cold_high | tt_cold | Verdict |
+|---|---|---|---|---|---|---|---|---|
+| bias | bias_current | ibias_ua | 0.6 to 1.2 uA | 0.918 | 0.812 | 0.887 | 0.745 | met |
+| bias | bias_spread | sigma/mean of ibias_ua, 30 samples | at most 0.2 | 0.179 | 0.136 | 0.179 | 0.187 | met |
+| bias_startup | bias_startup | startup_ok, worst of three supplies | at least 1 | 1 | 1 | 1 | 1 | met |
+| bias_startup | none | t_start_ns at 1.62 V | | 28.8 | 21.4 | 23.0 | 25.6 | not judged |
+| bias_step | bias_steady | core_ripple_pct, worst of three supplies | at most 1 % | 0.0034 | 0.0008 | 0.0019 | 0.0032 | met |
+| refbuf_stab | buf_pm | phase_margin_deg | at least 45 deg | 69.5 | 64.5 | 61.5 | 66.3 | met |
+| refbuf_stab | buf_precharge | reset_error_mv | at most 5 mV | 2.17 | 3.26 | 1.32 | 1.13 | met |
+| ra_offset | (block_gain) | gain | 7.52 to 8.48 | | | 7.96 | 7.84 | within the range, not judged |
+
+Every row is met at the four crossings. The sources are the schematic, and
+the extracted amplifier for ra_offset. Before the fix (run folder
+build/s17/old_x) bias_steady read 60.2% at ff_cold_high and 1.98 V and 6.6%
+at tt_cold and 1.8 V, and bias_startup failed at both at 1.98 V.
 
 ## Rows missed at a crossing
 

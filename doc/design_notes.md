@@ -184,17 +184,28 @@ resistor, whose temperature coefficient ngspice applies. The replicas of the
 tails and loads are fifteen real fingers in series, so each tail or load
 finger carries fifteen times the reference current and the narrow-width shift
 matches. With single narrow replicas the load current came out at 0.42 to
-0.65 of the tail current. A PMOS pull-up (l = 4 um) starts the generator
-within 30 ns of a supply ramp, through a long kick device (l = 2 um) that
-limits the overshoot.
+0.65 of the tail current.
+
+A start-up branch kicks the core out of its zero-current state. A PMOS
+pull-up (0.42/4 um) raises the node su, and su pulls the core's PMOS gate
+down through a 0.42/2 um device. The pull-up's gate is on ng, so it weakens
+to at most 1.1 uA once the core runs, while the sink on su (6.72/1 um, gate on
+ng) takes about six times the core current. su then sits within 16 mV of VSS
+and the branch is off at tt, ss and ff, at -40 to 85 C and at 1.62 to 1.98 V,
+with the passives low and high. The core starts within 15 to 29 ns of a 10 ns
+supply ramp and holds its current within 0.0003% peak to peak after a 10 mV
+supply step over the same points (scratch configuration build/s17/xg.toml,
+run folders build/s17/g3 and build/s17/su3). In CI, bias_steady and
+bias_startup judge the core current over a late microsecond at 1.62, 1.8 and
+1.98 V at the three corners.
 
 At the pair's own length (0.42/0.5 um reference, K = 4 at 0.5 um) the
 generator held its current within 0.80 to 0.87 uA over the corners, but the
 threshold mismatch of its small devices moved it by 68% sigma over 30 seeded
 samples, and the amplifier's gain with it (2.8 to 7.9 at tt). The longer
-devices give 13% sigma (`signoff sim signoff/kaudra.toml bias --corner tt
---samples 30`, run folder build/s/v_P22S3l2_b) and 0.65 / 0.89 / 1.18 uA at
-ss_cold / tt / ff_hot.
+devices give 15% sigma (`signoff sim signoff/kaudra.toml bias --corner tt
+--samples 30`, run folder build/s17/rows1) and 0.646 / 0.886 / 1.183 uA at
+ss_cold / tt / ff_hot (same run).
 
 The cell also gives the cascode gates, the stage-1 top-plate level vctref (a
 pair replica above the tails' headroom) and vrref (0.61 VDDA). The tail current, vctref, the cascode gate

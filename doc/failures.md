@@ -189,6 +189,27 @@ the PMOS mirrors 2/2 um (13% sigma, gain 5.7 to 8.2). The start-up slowed (VCT
 180 mV off at the end of the reset with 2/4 um PMOS mirrors), so the pull-up
 is shorter and the kick device longer.
 
+**Start-up branch on at the upper supply and at cold.** After a 10 mV
+supply step the core current swung by 14% peak to peak at tt 1.98 V, 7.9% at
+ss_cold 1.8 V and 76% at ss_cold 1.98 V, at about 25 MHz, and did not decay.
+vctref swung by up to 220 mV (bias_step, run folder build/s17/old_rows). The
+pull-up (0.42/4 um, gate on VSS) sourced 1.6 to 4.9 uA, while the sink
+(4/0.5 um on ng) took only 3.5 to 4 times the core current, not the 9.5 times
+of its W/L, because of its short channel. su then stayed between 0.3 and
+0.6 V, so the kick device stayed half on and closed a loop with the core.
+bias_startup had read the current at one instant, and no bias run paired the
+upper supply with cold or typical silicon. A first fix, a pull-up of four
+0.42/8 um devices in series, held the core still, but the channel's transit
+time delayed the start to 90 to 180 ns after a 10 ns ramp, which left VCT 6 to
+25 mV off at the end of the 200 ns reset (buf_precharge, run folder
+build/s17/new_bias). The pull-up is now 0.42/4 um with its gate on ng, so it
+weakens once the core runs, and the sink is 6.72/1 um, about six times the
+core current. su stays within 16 mV of VSS and the core current within
+0.0003% peak to peak over tt, ss and ff with the passives low and high, -40,
+27 and 85 C and 1.62, 1.8 and 1.98 V, and the core starts within 15 to 29 ns
+of a 10 ns ramp (scratch configuration build/s17/xg.toml, run folders
+build/s17/g3 and build/s17/su3).
+
 **gain_order after the bias change (open).** ra_order at tt read 1.044%
 against 0.997% before the 2 um core (record of attempts, row gain_order). The
 cause is not traced. A memory of the previous residue in the undriven cascode
