@@ -68,7 +68,7 @@ ff_hot 1.98 V 85 C).
 | dc_typical | <= 1 LSB | 1 | - | - | met |
 | dc_corners | <= 2 LSB | 1 | 1 | 1 | met |
 | overrange | 0 errors | 0 | 0 | 0 | met |
-| wakeup | <= 300 ns | 158 | 158 | 158 | met |
+| wakeup, from a reset with the supplies up and the bias settled, not from power-up | <= 300 ns | 158 | 158 | 158 | met |
 | reset_levels | <= 2 mV | 0.004 | 0.039 | 0.036 | met |
 | gain_order, sweep up and down | <= 1% | 1.057 | - | - | missed (pending) |
 | vr_drift, nine points | <= 10 mV | 6.1 to 7.1 | 5.4 to 8.2 | 6.7 to 7.2 | met |
@@ -177,7 +177,9 @@ and hold at the slow and fast corners, with cmp and rdy timed from its
 routed comparator clocks. With its 292 uW the total power at tt is
 0.508 mW, over the 0.5 mW row, since every flop sees the 80 MHz clock. The
 model's parameters from block simulations, its spectrum and ripple runs and
-the stage-2 CDAC fault come later.
+the stage-2 CDAC fault come later. sndr: the model is not built; the
+amplifier's present gain already misses the row at ff_hot and at tt 1.62 V
+through the gain error alone.
 
 The documents are in `doc/`: *KAUDRA design notes*, *KAUDRA testbenches*,
 *KAUDRA design review table*, *KAUDRA design failures*, *KAUDRA: record of

@@ -15,7 +15,7 @@ correction gives the 8-bit code. One conversion takes eight cycles of an
 | VINP, VINN | analog in | VDDA | differential input, 2.4 V full scale around VCM_IN (0.9 V typical) |
 | VREFP, VREFN | analog in | | references, 1.5 V and 0.3 V, each through 100 ohm at most |
 | CLK | in | VDDD | 80 MHz clock, both edges used |
-| RST_N | in | VDDD | active-low reset; while low, every floating node is precharged |
+| RST_N | in | VDDD | active-low reset; while low, the reference buffers and the arrays' floating nodes are precharged (the amplifier's bias lines are not) |
 | DOUT[7:0] | out | VDDD | corrected code, offset binary (0 for -1.2 V, 255 for +1.2 V) |
 | DVALID | out | VDDD | high for one clock when DOUT is new |
 | UNDEC | out | VDDD | a comparator of this code did not decide in time |
@@ -38,8 +38,8 @@ DVALID high during that clock.
 | tracking time | c7 falling to c2 rising, 31.25 ns |
 | latency | sampling instant to DOUT, 11 clocks (137.5 ns) |
 | DOUT, DVALID, UNDEC | change on CLK rising |
-| RST_N low | at least 200 ns after the supplies are up |
-| wake-up | RST_N rising to the first code within 1 LSB (table of characteristics) |
+| RST_N low | at least 200 ns with the supplies up and the bias settled. After a power-up, the first codes after a 200 ns reset are wrong, because the amplifier's bias lines take microseconds to settle. The reset time needed after power-up is not characterised. |
+| wake-up | RST_N rising to the first code within 1 LSB, from a reset with the supplies up and the bias settled, not from power-up (table of characteristics) |
 
 The control's own outputs to the analog core are listed in *KAUDRA design
 notes*, section Conversion control.
@@ -48,8 +48,10 @@ notes*, section Conversion control.
 
 While RST_N is low, stage 1 tracks, the residue amplifier is held in reset,
 the stage-2 plates sit on the amplifier's bus and VR, and the reference
-buffers run at about twenty times their current, so that VCM and VR and every
-floating node have their levels before the first conversion.
+buffers run at about twenty times their current, so that VCM, VR and the
+arrays' floating nodes have their levels before the first conversion. The
+amplifier's bias lines are not precharged, so after a power-up they settle
+only microseconds later (section Timing).
 
 In a conversion, stage 1 samples the input on its bottom plates and tries its
 four bits against the references. Its residue is shifted by half a stage-1

@@ -290,6 +290,17 @@ below its limit (2 mV) for one that lost its unit prefix unless the bench
 lists it as printed. The adc_dc bench lists level_error_mv in `as_printed`,
 and the row is met at both crossings (build/hB/x_adc_dc2).
 
+**First codes after a power-up wrong (open).** With both supplies ramped from
+zero and RST_N released 200 ns later, the first codes can be wrong, at
+ss_cold with UNDEC clear. The amplifier's bias lines (vbn, vbc, vbpc) are
+decoupled by MOS capacitors and charged by mirror branches of about 1 uA, and
+nothing precharges them, so they settle only microseconds after the ramp.
+adc_dc starts from the operating point, where these lines have settled, so
+its wakeup row cannot see this. The power-up run that showed it is not part
+of the project and was not repeated here. The datasheet gives the reset time
+after power-up as not characterised. A precharge of the bias lines while
+RST_N is low, and a power-up row, are not built.
+
 ## Comparator (kaudra_comparator)
 
 **Two nodes with one name.** In reset the operating point had the pair drain
