@@ -70,15 +70,17 @@ source (schematic, extracted layout or model).
 ## Input common mode
 
 The eight DC points and the over-range inputs were run at tt with the input
-common mode moved (adc_dc, extracted amplifier, `--at vcm_in=...`, runs cm1
-and cm2 of 2026-12-24 at commit a90dc11, whose converter is the one
-released here).
+common mode moved (adc_dc, extracted amplifier, `signoff sim
+signoff/kaudra.toml adc_dc --corner tt --at vcm_in=0.7,0.8,1.0,1.1`, run
+folder build/s17/cm of 2026-12-24, on the converter released here, with the
+bias start-up fix). The 0.9 V row is adc_dc at tt in run folder
+build/s17/rows3.
 
 | VCM_IN | max_error_lsb | overrange_errors | wakeup_ns |
 |---|---|---|---|
 | 0.7 V | 5 | 3 | 1758 |
 | 0.8 V | 3 | 1 | 758 |
-| 0.9 V | 1 (CI run, README) | 0 | 158 |
+| 0.9 V | 1 | 0 | 158 |
 | 1.0 V | 1 | 0 | 158 |
 | 1.1 V | 1 | 0 | 158 |
 
