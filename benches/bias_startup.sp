@@ -6,7 +6,7 @@ Xslow vslow sbn sbp sbc sbpc sctref srref 0 kaudra_bias
 
 .tran 2n 13u 0 0.5n
 .control
-save @m.xfast.xmp1.msky130_fd_pr__pfet_01v8[id] @m.xslow.xmp1.msky130_fd_pr__pfet_01v8[id] v(fbn) v(sbn)
+save @m.xfast.xmp1.msky130_fd_pr__pfet_01v8[id] @m.xslow.xmp1.msky130_fd_pr__pfet_01v8[id]
 run
 let ifast = 1e6 * @m.xfast.xmp1.msky130_fd_pr__pfet_01v8[id]
 let islow = 1e6 * @m.xslow.xmp1.msky130_fd_pr__pfet_01v8[id]

@@ -190,7 +190,8 @@ A start-up branch kicks the core out of its zero-current state. A PMOS
 pull-up (0.42/4 um) raises the node su, and su pulls the core's PMOS gate
 down through a 0.42/2 um device. The pull-up's gate is on ng, so it weakens
 to at most 1.1 uA once the core runs, while the sink on su (6.72/1 um, gate on
-ng) takes about six times the core current. su then sits within 16 mV of VSS
+ng) takes about six times the core current (operating-point probe at 1.98 V,
+run folder build/s17/p4). su then sits within 16 mV of VSS
 and the branch is off at tt, ss and ff, at -40 to 85 C and at 1.62 to 1.98 V,
 with the passives low and high. The core starts within 15 to 29 ns of a 10 ns
 supply ramp and holds its current within 0.0003% peak to peak after a 10 mV

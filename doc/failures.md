@@ -195,16 +195,16 @@ ss_cold 1.8 V and 76% at ss_cold 1.98 V, at about 25 MHz, and did not decay.
 vctref swung by up to 220 mV (bias_step, run folder build/s17/old_rows). The
 pull-up (0.42/4 um, gate on VSS) sourced 1.6 to 4.9 uA, while the sink
 (4/0.5 um on ng) took only 3.5 to 4 times the core current, not the 9.5 times
-of its W/L, because of its short channel. su then stayed between 0.3 and
-0.6 V, so the kick device stayed half on and closed a loop with the core.
+of its W/L, because of its short channel (operating-point probe, run folder
+build/s17/p0). su then stayed between 0.3 and 0.6 V (build/s17/g0), so the kick device stayed half on and closed a loop with the core.
 bias_startup had read the current at one instant, and no bias run paired the
 upper supply with cold or typical silicon. A first fix, a pull-up of four
 0.42/8 um devices in series, held the core still, but the channel's transit
-time delayed the start to 90 to 180 ns after a 10 ns ramp, which left VCT 6 to
-25 mV off at the end of the 200 ns reset (buf_precharge, run folder
-build/s17/new_bias). The pull-up is now 0.42/4 um with its gate on ng, so it
+time delayed the start to 90 to 180 ns after a 10 ns ramp (build/s17/su1),
+which left VCT 114 to 370 mV off at the end of the 200 ns reset
+(buf_precharge, run folder build/s17/new_bias). The pull-up is now 0.42/4 um with its gate on ng, so it
 weakens once the core runs, and the sink is 6.72/1 um, about six times the
-core current. su stays within 16 mV of VSS and the core current within
+core current (probe at 1.98 V, build/s17/p4). su stays within 16 mV of VSS and the core current within
 0.0003% peak to peak over tt, ss and ff with the passives low and high, -40,
 27 and 85 C and 1.62, 1.8 and 1.98 V, and the core starts within 15 to 29 ns
 of a 10 ns ramp (scratch configuration build/s17/xg.toml, run folders
